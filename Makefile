@@ -3,7 +3,7 @@ CONFIG = signoff/llapipe.toml
 CORNER ?= typical
 BENCHES = convert wakeup sleep settling stability startup gain_match
 
-.PHONY: all rtl lint pytest signoff test convert $(BENCHES) clean
+.PHONY: all rtl lint pytest signoff test convert instances $(BENCHES) clean
 
 all: rtl
 
@@ -29,6 +29,9 @@ convert: rtl
 
 $(filter-out convert,$(BENCHES)): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+instances:
+	$(PYTHON) benches/instances.py
 
 clean:
 	rm -rf build

@@ -8,6 +8,8 @@ llapipe convert: 128 samples of a -1 dBFS sine on I and its cosine on Q
 .include $ROOT/cells/llapipe.spice
 .include $ROOT/benches/controller.spice
 
+* trtol back to 7 beside the xspice devices, and the whole-circuit tolerance of the kit notes
+.option xtrtol=7 reltol=1e-3 klu
 .param tper=40n fin={13/(128*tper)} amp={0.4*10**(-1/20)} trel=40n
 
 
@@ -45,7 +47,7 @@ xctl clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q
 
 .control
 save v(clk) v(pd) v(valid) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
-tran 50p 6.6u 0 100p uic
+tran 50p 6.2u 0 1n uic
 set wr_singlescale
 linearize
 wrdata $RUNDIR/convert.dat v(clk) v(pd) v(valid) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)

@@ -5,6 +5,7 @@ llapipe gain_match: stage-1 residue against four DC levels on each channel
 .include cells/stage2.spice
 .include benches/stage1_bench.spice
 
+.option klu
 .param tper=40n trel=20n tstep=80n tstart=600n
 
 * supplies and references
@@ -38,7 +39,7 @@ xdut vinip vinin vinqp vinqn refp refn clk pd o1p o1n p1e p2e avdd dvdd 0 stage1
 .control
 save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 set wr_singlescale
-tran 50p 0.93u 0 100p uic
+tran 50p 0.93u 0 1n uic
 linearize
 wrdata gain_match.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 .endc

@@ -3,14 +3,15 @@ phasegen check: non-overlap, early lead, sleep current, release
 .param tclk=40n
 
 * supplies, one per instance so each current is its own
-vdd_sleep dvdd_sleep 0 {vddd}
-vdd_stopped dvdd_stopped 0 {vddd}
-vdd_rel0 dvdd_rel0 0 {vddd}
-vdd_rel1 dvdd_rel1 0 {vddd}
-vdd_rel2 dvdd_rel2 0 {vddd}
-vdd_rel3 dvdd_rel3 0 {vddd}
-vdd_rel4 dvdd_rel4 0 {vddd}
-vdd_rel5 dvdd_rel5 0 {vddd}
+* ramped from zero with uic, because the operating point of eight flop-laden instances fails at slow_cold
+vdd_sleep dvdd_sleep 0 pwl(0 0 20n {vddd})
+vdd_stopped dvdd_stopped 0 pwl(0 0 20n {vddd})
+vdd_rel0 dvdd_rel0 0 pwl(0 0 20n {vddd})
+vdd_rel1 dvdd_rel1 0 pwl(0 0 20n {vddd})
+vdd_rel2 dvdd_rel2 0 pwl(0 0 20n {vddd})
+vdd_rel3 dvdd_rel3 0 pwl(0 0 20n {vddd})
+vdd_rel4 dvdd_rel4 0 pwl(0 0 20n {vddd})
+vdd_rel5 dvdd_rel5 0 pwl(0 0 20n {vddd})
 
 * clock and power-down, 50 ohm sources with 0.5 ns edges
 vclk clksrc 0 pulse(0 {vddd} 10n 0.5n 0.5n 19.5n {tclk})
@@ -183,7 +184,7 @@ xlrel5_pre rel5_pre 0 cparasitic c=0.12p
 xlrel5_preb rel5_preb 0 cparasitic c=0.12p
 xlrel5_clkg rel5_clkg 0 cparasitic c=20f
 
-.tran 0.2n 700n
+.tran 0.2n 700n uic
 
 * sleep current, 10 periods after 300 ns of settling
 .meas tran isleep avg i(vdd_sleep) from=300n to=700n

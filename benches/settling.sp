@@ -5,6 +5,7 @@ llapipe settling: stage-1 residue at the end of its phase against its settled va
 .include cells/stage2.spice
 .include benches/stage1_bench.spice
 
+.option klu
 .param tper=40n trel=20n tstep=160n tstart=600n
 .param vx=0.39 vo=0.6
 
@@ -39,7 +40,7 @@ xdut vinip vinin vinqp vinqn refp refn clk pd o1p o1n p1e p2e avdd dvdd 0 stage1
 .control
 save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 set wr_singlescale
-tran 50p 1.25u 0 100p uic
+tran 50p 1.25u 0 1n uic
 linearize
 wrdata settling_fast.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 reset
@@ -47,7 +48,7 @@ alterparam tper=200n
 alterparam tstep=400n
 alterparam tstart=800n
 reset
-tran 100p 1.65u 0 200p uic
+tran 100p 1.65u 0 1n uic
 linearize
 wrdata settling_slow.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 .endc

@@ -7,6 +7,8 @@ llapipe sleep: power-down current with the clock running, then stopped
 .include cells/flash.spice
 .include cells/llapipe.spice
 
+* whole-circuit tolerance, sparse solver
+.option xtrtol=7 reltol=1e-3 klu
 .param tper=40n tstop_clk=1.2u
 
 * supplies and references

@@ -17,10 +17,7 @@ vpreb preb 0 {vddd}
 xbias1v pd vbn1v vbcn1v vbcp1v vbp1v vcmi1v ok1v avdd dvdd 0 bias
 vvcm1v vcms1v 0 {vcm}
 rvcm1v vcms1v vcm1v 50
-x1vota1 gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota
-x1vota2 gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota
-x1vota3 gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota
-x1vota4 gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota
+x1vota gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota k=4
 x1vcmfb yp1v yn1v cp1v vcm1v vbp1v p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x1vcfp sp1v yn1v cap_cmim w=8.1u l=8.1u
 x1vcfn sn1v yp1v cap_cmim w=8.1u l=8.1u
@@ -50,10 +47,7 @@ i1vcq 0 cq1v dc 0 ac 0
 xbias1i pd vbn1i vbcn1i vbcp1i vbp1i vcmi1i ok1i avdd dvdd 0 bias
 vvcm1i vcms1i 0 {vcm}
 rvcm1i vcms1i vcm1i 50
-x1iota1 gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota
-x1iota2 gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota
-x1iota3 gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota
-x1iota4 gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota
+x1iota gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota k=4
 x1icmfb yp1i yn1i cp1i vcm1i vbp1i p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x1icfp sp1i yn1i cap_cmim w=8.1u l=8.1u
 x1icfn sn1i yp1i cap_cmim w=8.1u l=8.1u
@@ -83,8 +77,7 @@ i1icq 0 cq1i dc 0 ac 1
 xbias2v pd vbn2v vbcn2v vbcp2v vbp2v vcmi2v ok2v avdd dvdd 0 bias
 vvcm2v vcms2v 0 {vcm}
 rvcm2v vcms2v vcm2v 50
-x2vota1 gp2v gn2v yp2v yn2v cq2v vbn2v vbcn2v vbcp2v avdd 0 ota
-x2vota2 gp2v gn2v yp2v yn2v cq2v vbn2v vbcn2v vbcp2v avdd 0 ota
+x2vota gp2v gn2v yp2v yn2v cq2v vbn2v vbcn2v vbcp2v avdd 0 ota k=2
 x2vcmfb yp2v yn2v cp2v vcm2v vbp2v p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x2vcfp sp2v yn2v cap_cmim w=5.7u l=5.7u
 x2vcfn sn2v yp2v cap_cmim w=5.7u l=5.7u
@@ -114,8 +107,7 @@ i2vcq 0 cq2v dc 0 ac 0
 xbias2i pd vbn2i vbcn2i vbcp2i vbp2i vcmi2i ok2i avdd dvdd 0 bias
 vvcm2i vcms2i 0 {vcm}
 rvcm2i vcms2i vcm2i 50
-x2iota1 gp2i gn2i yp2i yn2i cq2i vbn2i vbcn2i vbcp2i avdd 0 ota
-x2iota2 gp2i gn2i yp2i yn2i cq2i vbn2i vbcn2i vbcp2i avdd 0 ota
+x2iota gp2i gn2i yp2i yn2i cq2i vbn2i vbcn2i vbcp2i avdd 0 ota k=2
 x2icmfb yp2i yn2i cp2i vcm2i vbp2i p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x2icfp sp2i yn2i cap_cmim w=5.7u l=5.7u
 x2icfn sn2i yp2i cap_cmim w=5.7u l=5.7u
@@ -145,7 +137,7 @@ i2icq 0 cq2i dc 0 ac 1
 xbias3v pd vbn3v vbcn3v vbcp3v vbp3v vcmi3v ok3v avdd dvdd 0 bias
 vvcm3v vcms3v 0 {vcm}
 rvcm3v vcms3v vcm3v 50
-x3vota1 gp3v gn3v yp3v yn3v cq3v vbn3v vbcn3v vbcp3v avdd 0 ota
+x3vota gp3v gn3v yp3v yn3v cq3v vbn3v vbcn3v vbcp3v avdd 0 ota
 x3vcmfb yp3v yn3v cp3v vcm3v vbp3v p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x3vcfp sp3v yn3v cap_cmim w=4u l=4u
 x3vcfn sn3v yp3v cap_cmim w=4u l=4u
@@ -175,7 +167,7 @@ i3vcq 0 cq3v dc 0 ac 0
 xbias3i pd vbn3i vbcn3i vbcp3i vbp3i vcmi3i ok3i avdd dvdd 0 bias
 vvcm3i vcms3i 0 {vcm}
 rvcm3i vcms3i vcm3i 50
-x3iota1 gp3i gn3i yp3i yn3i cq3i vbn3i vbcn3i vbcp3i avdd 0 ota
+x3iota gp3i gn3i yp3i yn3i cq3i vbn3i vbcn3i vbcp3i avdd 0 ota
 x3icmfb yp3i yn3i cp3i vcm3i vbp3i p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x3icfp sp3i yn3i cap_cmim w=4u l=4u
 x3icfn sn3i yp3i cap_cmim w=4u l=4u

@@ -14,39 +14,27 @@ vmeasd dvdd dvddb 0
 xbias pd vbn vbcn vbcp vbp vcmi bias_ok avddb dvddb 0 bias
 xok bias_ok 0 cparasitic c=5f
 
-* seven ota units, outputs held near vcm
-xota1 vcmi vcmi yp1 yn1 vbp vbn vbcn vbcp avdd 0 ota
-ryp1 yp1 vcm 20k
-ryn1 yn1 vcm 20k
-xota2 vcmi vcmi yp2 yn2 vbp vbn vbcn vbcp avdd 0 ota
-ryp2 yp2 vcm 20k
-ryn2 yn2 vcm 20k
+* the three stages' amplifiers, outputs held near vcm
+xota1 vcmi vcmi yp1 yn1 vbp vbn vbcn vbcp avdd 0 ota k=4
+ryp1 yp1 vcm 5k
+ryn1 yn1 vcm 5k
+xota2 vcmi vcmi yp2 yn2 vbp vbn vbcn vbcp avdd 0 ota k=2
+ryp2 yp2 vcm 10k
+ryn2 yn2 vcm 10k
 xota3 vcmi vcmi yp3 yn3 vbp vbn vbcn vbcp avdd 0 ota
 ryp3 yp3 vcm 20k
 ryn3 yn3 vcm 20k
-xota4 vcmi vcmi yp4 yn4 vbp vbn vbcn vbcp avdd 0 ota
-ryp4 yp4 vcm 20k
-ryn4 yn4 vcm 20k
-xota5 vcmi vcmi yp5 yn5 vbp vbn vbcn vbcp avdd 0 ota
-ryp5 yp5 vcm 20k
-ryn5 yn5 vcm 20k
-xota6 vcmi vcmi yp6 yn6 vbp vbn vbcn vbcp avdd 0 ota
-ryp6 yp6 vcm 20k
-ryn6 yn6 vcm 20k
-xota7 vcmi vcmi yp7 yn7 vbp vbn vbcn vbcp avdd 0 ota
-ryp7 yp7 vcm 20k
-ryn7 yn7 vcm 20k
 
-* preamplifier tails of nine comparators
-xpre1 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre2 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre3 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre4 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre5 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre6 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre7 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre8 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xpre9 vcm vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
+* preamplifier tails of nine comparators, four 10 uA tails each
+xpre1 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre2 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre3 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre4 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre5 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre6 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre7 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre8 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
+xpre9 vcm vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=4.24p ps=26.12u pd=26.12u
 
 * vcmi load, sampling top plates
 xcvcmi vcmi 0 cparasitic c=0.4p

@@ -8,6 +8,8 @@ llapipe wakeup: release of pd with slow distinct signals on I and Q
 .include cells/llapipe.spice
 .include benches/controller.spice
 
+* trtol back to 7 beside the xspice devices, and the whole-circuit tolerance of the kit notes
+.option xtrtol=7 reltol=1e-3 klu
 .param tper=40n trel=100n
 
 * supplies and references
@@ -44,7 +46,7 @@ xctl clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q
 
 .control
 save v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-tran 50p 2.2u 0 100p uic
+tran 50p 2.2u 0 1n uic
 set wr_singlescale
 linearize
 wrdata wakeup.dat v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)

@@ -53,16 +53,22 @@ xpdp gp pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xpdn gn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ as xpdp
 
 * differential-difference preamplifier
-xs1 pon gp tails vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ optimum of pelgrom against gate-to-cs attenuation
-xs2 pop gn tails vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ as xs1
-xt1 pop thp tailt vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ same as the sample pair for matching
-xt2 pon thn tailt vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ as xt1
-xtails tails vbn vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA
-* The threshold pair runs at a lower current so that its transconductance matches the sample pair's
-* after the charge sharing between cs and the gate node.
-xtailt tailt vbn vss vss sg13_lv_nmos w=2.9u l=0.5u as=0.99p ad=0.99p ps=6.48u pd=6.48u $ 7.3 uA, trims the threshold gain
-xrp avdd pop vss rppd w=0.5u l=48u                                                     $ 25 kohm, gain about 2 with a 0.3 ns pole
-xrn avdd pon vss rppd w=0.5u l=48u                                                     $ as xrp
+* Both pairs are degenerated so that the threshold pair stays linear out to the flash's 200 mV. The
+* sample pair sees the held sample after it shares charge with the gate node, so its resistor is smaller.
+xs1 pon gp ss1 vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ wide, in weak inversion for headroom at 0.6 V
+xs2 pop gn ss2 vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ as xs1
+xrs ss1 ss2 vss rppd w=0.5u l=19u b=0                                                   $ 10 kohm, gain of the sample pair
+xtails1 ss1 vbn vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 10 uA
+xtails2 ss2 vbn vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ as xtails1
+xt1 pop thp st1 vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ same as the sample pair for matching
+xt2 pon thn st2 vss sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ as xt1
+xrt st1 st2 vss rppd w=0.5u l=46u b=0                                                   $ 24 kohm, linear past 250 mV
+xtailt1 st1 vbn vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 10 uA
+xtailt2 st2 vbn vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ as xtailt1
+* the threshold pair sees the ladder taps in power-down too, so the loads hang from a header that pd opens
+xhead top pd avdd avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.92p ad=0.76p ps=6.3u pd=4.38u $ about 20 mV at 40 uA
+xrp top pop vss rppd w=0.5u l=29u b=0                                                   $ 15 kohm, 0.3 V drop at balance
+xrn top pon vss rppd w=0.5u l=29u b=0                                                   $ as xrp
 
 * latch clock
 xlatb latb lat dvdd vss sg13g2_inv_1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below is a failing case worked through the plan, with its severity, the fix that the design carries, and the test or run in this project that covers it. Cases 10 to 12 come from a second reading of the plan and the specification.
+The plan was reviewed before any circuit was designed. Each finding below is a failing case worked through the plan, with its severity, the fix that the design carries, and the test or run in this project that covers it. Cases 10 to 12 come from a second reading of the plan and the specification, and cases 13 to 20 from a review of the first cut of the whole converter. Cases 14 to 17 and 19 are not worked yet.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,18 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - can print a binding row as met
      - The settling row gets a configuration of kind analog on the extracted stage-1 core, and the settling deck of the models configuration takes that netlist and fails without it.
      - Not built yet: the stage-1 layout is pending, and so is the row on the schematic.
+   * - 13
+     - ngspice binds each d_cosim vector most significant bit first, but the controller's wrapper took the first node as bit 0, so clk came from f2q and valid never rose in the whole circuit.
+     - blocks every whole-circuit row
+     - The wrapper unpacks both vectors with the first node as the most significant bit.
+     - tests/test_cosim.py runs the controller alone in d_cosim through the deck's own binding and checks both codes and the wake count. It fails with the old binding.
+   * - 18
+     - The whole circuit ran at about 3 CPU-seconds per ns of circuit time, so convert needed over 5 hours.
+     - blocks every whole-circuit row
+     - xtrtol=7, reltol=1e-3 and KLU in the whole-circuit decks, a 1 ns maximum step, one driver a phase net, one gate a select net, and mdac and ota units as one instance with a size parameter. The circuit has 1952 MOS instances, above the 1500 that the plan assumes (doc/design_notes.rst, comparator).
+     - The README lists the CPU time of one run of each bench.
+   * - 20
+     - In power-down every ladder tap rises to refp, and each comparator's threshold pair conducts into its tail.
+     - degrades sleep_current margin
+     - The preamplifier loads hang from a pmos header that pd opens.
+     - sleep at fast_hot.

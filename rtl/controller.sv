@@ -117,19 +117,22 @@ module controller (
 
 endmodule
 
-// d_cosim wants one input vector and one output vector
+// d_cosim binds each vector most significant bit first, so the first node of the deck's list is din[20]
 module controller_cosim (
     input  logic [20:0] din,
     output logic [10:0] dout
 );
 
-    controller core (
-        .clk(din[0]), .pd(din[1]), .bias_ok(din[2]),
-        .h1i(din[3]), .l1i(din[4]), .h2i(din[5]), .l2i(din[6]), .h3i(din[7]), .l3i(din[8]),
-        .f0i(din[9]), .f1i(din[10]), .f2i(din[11]),
-        .h1q(din[12]), .l1q(din[13]), .h2q(din[14]), .l2q(din[15]), .h3q(din[16]), .l3q(din[17]),
-        .f0q(din[18]), .f1q(din[19]), .f2q(din[20]),
-        .di(dout[4:0]), .dq(dout[9:5]), .valid(dout[10])
-    );
+    logic clk, pd, bias_ok;
+    logic h1i, l1i, h2i, l2i, h3i, l3i, f0i, f1i, f2i;
+    logic h1q, l1q, h2q, l2q, h3q, l3q, f0q, f1q, f2q;
+    logic [4:0] di, dq;
+    logic valid;
+
+    assign {clk, pd, bias_ok, h1i, l1i, h2i, l2i, h3i, l3i, f0i, f1i, f2i,
+            h1q, l1q, h2q, l2q, h3q, l3q, f0q, f1q, f2q} = din;
+    assign dout = {di, dq, valid};
+
+    controller core (.*);
 
 endmodule

@@ -25,30 +25,35 @@ llapipe is a dual-channel 5-bit pipelined ADC hard macro for the I/Q baseband of
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, run as `signoff sim signoff/llapipe.toml BENCH --corner CORNER` on the first cut, or from the whole sign-off run where the note says so. The rows that are not met are on signoff/pending.
+Every figure is from the schematic with estimated wire loads, at the run named beside it. `signoff sim signoff/llapipe.toml BENCH --corner CORNER` is written sim BENCH CORNER. The rows that are not met are on signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| ota_stability, pm_deg | at least 60 | 84.5 | 84.6 | 82.7 | stability in the whole sign-off run on a clean clone |
-| cmfb_stability, cm_pm_deg | at least 45 | 70.1 | 82.7 | 76.3 | stability in the whole sign-off run on a clean clone |
-| bias_startup, start_us | at most 1.0 | 0.213 | 0.343 | 0.155 | startup in the whole sign-off run on a clean clone |
-| sleep_current, idd_ua | at most 3.0 | 0.099 | 0.013 | 2.81 | sleep in the whole sign-off run on a clean clone |
-| function_typical, sndr_db | at least 28 | not measured | | | convert needs about 110 CPU-minutes and stops at 60 |
-| wakeup, wake_us | at most 2.0 | not measured | | | wakeup stops at its 10 minutes |
-| stage1_settling, settle_error_mv | at most 6.25 | not measured | | | settling stops at its 3 minutes |
-| channel_gain_match, gain_mismatch_pct | at most 1.0 | not measured | | | gain_match stops at its 2 minutes |
+| function_typical, sndr_db | at least 28 | 29.82 (I), 30.06 (Q) | | | sim convert typical, 128 words, coherent FFT |
+| active_power, power_mw | at most 2.0 | 1.203 | | | sim convert typical (avdd 0.922, dvdd 0.281, references 0.005 apart) |
+| ota_stability, pm_deg | at least 60 | 84.4 | 84.5 | 82.5 | sim stability at each corner |
+| cmfb_stability, cm_pm_deg | at least 45 | 70.1 | 83.0 | 76.3 | sim stability at each corner |
+| bias_startup, start_us | at most 1.0 | 0.217 | 0.346 | 0.159 | sim startup at each corner |
+| sleep_current, idd_ua | at most 3.0 | 0.075 | 0.004 | 2.36 | sim sleep at each corner |
+| wakeup, wake_us | at most 2.0 | 0.70 | not measured | not measured | benches/wakeup.sp run by hand at typical; under signoff it stops at its 10 minutes |
+| function_corners, code_errors | 0 | 0 of 34 words | not measured | not measured | as wakeup |
+| stage1_settling, settle_error_mv | at most 6.25 | 6.94 (schematic) | | | benches/settling.sp by hand; the row is set on the extracted layout, which is not drawn yet |
+| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.25 (no mismatch) | | | benches/gain_match.sp by hand; under signoff each mismatch sample stops at its 2 minutes |
 
-CPU time of one run of each bench at typical, from the runs above:
+The convert run also printed the Q sampling skew (19.3 ns from the output tones' phases) and valid 0.68 us after pd fell.
 
-| Bench | Plan | Measured |
-|---|---|---|
-| convert | 30 min | about 110 min estimated from a 60 ns run at 1 ns per CPU second |
-| wakeup | 10 min | over 19 min, not finished |
-| settling | 1 to 3 min | over 19 min, not finished |
-| gain_match | 1 min | over 5 min, not finished |
-| sleep | 1 to 3 min | 2.75 min |
-| stability, startup | 1 to 3 min | under 3 min each |
+The whole circuit has 1952 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
 
+CPU time of one run of each bench at typical:
+
+| Bench | Plan | Measured | Run |
+|---|---|---|---|
+| convert | 45 min | 36.5 min | sim convert typical |
+| wakeup | 12 min | 12.0 min | benches/wakeup.sp by hand, same options |
+| settling | 1 to 3 min | 10.0 min | benches/settling.sp by hand |
+| gain_match | 1 min | 5.7 min | benches/gain_match.sp by hand, one sample without mismatch |
+| sleep | 1 to 3 min | 1.3 min | sim sleep typical |
+| stability, startup | 1 to 3 min | under 0.1 min each | sim stability typical, sim startup typical |
 
 ## Tools
 
@@ -64,16 +69,16 @@ The tests, the pytest suite and then the whole sign-off on every configuration i
 
     bash .ci/run
 
-`.ci/run` makes a Python environment in build/venv and then runs `make test`. `make BENCH CORNER=slow_cold` runs one bench at one corner.
+`.ci/run` makes a Python environment in build/venv and then runs `make test`. `make BENCH CORNER=slow_cold` runs one bench at one corner, and `make instances` counts the MOS instances of the whole circuit and of each block.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above them (stage1_core, stage1, stage2, stage3, flash, llapipe) |
-| benches/ | ngspice decks, their Python post scripts and the convert command |
+| benches/ | ngspice decks, their Python post scripts, the convert command, and block decks run by hand (comparator.sp, phases.sp, subdac.sp) |
 | rtl/ | the controller |
 | model/ | measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest suite, tests/faults with the planted faults |
+| tests/ | pytest suite, with its decks in tests/cases |
 | doc/ | design review, design notes |
