@@ -8,7 +8,7 @@ llapipe convert: 128 samples of a -1 dBFS sine on I and its cosine on Q
 .include $ROOT/cells/llapipe.spice
 .include $ROOT/benches/controller.spice
 
-* trtol back to 7 beside the xspice devices, and the whole-circuit tolerance of the kit notes
+* trtol back to 7 beside the xspice devices, and the whole-circuit tolerance
 .option xtrtol=7 reltol=1e-3 klu
 .param tper=40n fin={13/(128*tper)} amp={0.4*10**(-1/20)} trel=40n
 

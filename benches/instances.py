@@ -25,7 +25,7 @@ def subcircuits(paths):
                 current = None
             elif current is not None and words[0][0].lower() == "x":
                 nodes = [word for word in words[1:] if "=" not in word]
-                current.append((words[0], nodes[-1].lower()))
+                current.append(nodes[-1].lower())
     return found
 
 
@@ -34,7 +34,7 @@ def count(cell, found, memo):
         if cell not in found:
             raise KeyError(f"unknown subcircuit {cell}")
         total = 0
-        for _, model in found[cell]:
+        for model in found[cell]:
             if model in DEVICES:
                 total += 1
             elif model not in PASSIVES:
@@ -50,7 +50,7 @@ def main(argv):
     try:
         print(f"{top} {count(top, found, memo)}")
         per_model = collections.Counter()
-        for _, model in found[top]:
+        for model in found[top]:
             if model not in DEVICES | PASSIVES:
                 per_model[model] += count(model, found, memo)
     except KeyError as error:

@@ -8,7 +8,7 @@ llapipe wakeup: release of pd with slow distinct signals on I and Q
 .include cells/llapipe.spice
 .include benches/controller.spice
 
-* trtol back to 7 beside the xspice devices, and the whole-circuit tolerance of the kit notes
+* trtol back to 7 beside the xspice devices, and the whole-circuit tolerance
 .option xtrtol=7 reltol=1e-3 klu
 .param tper=40n trel=100n
 
