@@ -1,4 +1,4 @@
-stability of the differential and common-mode loops of stages 1 to 3 in their amplification phase
+stability of the differential and common-mode loops of stages 1 to 3 in their amplification phase, with every switch of both channels
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}
@@ -9,6 +9,8 @@ vph2 p2 0 0
 vph2b p2b 0 {vddd}
 vpre pre 0 0
 vpreb preb 0 {vddd}
+vrefp refp 0 {vrefp}
+vrefn refn 0 {vrefn}
 
 
 * one copy of each stage takes the voltage injections, the other the current injections
@@ -19,14 +21,10 @@ vvcm1v vcms1v 0 {vcm}
 rvcm1v vcms1v vcm1v 50
 x1vota gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota k=4
 x1vcmfb yp1v yn1v cp1v vcm1v vbp1v p1 p1b p2 p2b pre preb pd avdd 0 cmfb
-x1vcfp sp1v yn1v cap_cmim w=8.1u l=8.1u
-x1vcfn sn1v yp1v cap_cmim w=8.1u l=8.1u
-x1vcsp sp1v bp1v cap_cmim w=8.1u l=8.1u
-x1vcsn sn1v bn1v cap_cmim w=8.1u l=8.1u
-x1vrsp bp1v vcm1v 0 rppd w=1u l=3.8u b=0
-x1vrsn bn1v vcm1v 0 rppd w=1u l=3.8u b=0
-x1vcjp sp1v 0 cparasitic c=50f
-x1vcjn sn1v 0 cparasitic c=50f
+x1vma vcm1v vcm1v sn1v sp1v yp1v yn1v vcmi1v vcm1v refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac k=4
+x1vmb vcm1v vcm1v sn1v sp1v yp1v yn1v vcmi1v vcm1v refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac k=4
+x1vwp sp1v 0 cparasitic c=10f
+x1vwn sn1v 0 cparasitic c=10f
 x1vclp yp1v 0 cap_cmim w=14.6u l=14.6u
 x1vcln yn1v 0 cap_cmim w=14.6u l=14.6u
 l1vdcp sp1v vcmi1v 1meg
@@ -49,14 +47,10 @@ vvcm1i vcms1i 0 {vcm}
 rvcm1i vcms1i vcm1i 50
 x1iota gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota k=4
 x1icmfb yp1i yn1i cp1i vcm1i vbp1i p1 p1b p2 p2b pre preb pd avdd 0 cmfb
-x1icfp sp1i yn1i cap_cmim w=8.1u l=8.1u
-x1icfn sn1i yp1i cap_cmim w=8.1u l=8.1u
-x1icsp sp1i bp1i cap_cmim w=8.1u l=8.1u
-x1icsn sn1i bn1i cap_cmim w=8.1u l=8.1u
-x1irsp bp1i vcm1i 0 rppd w=1u l=3.8u b=0
-x1irsn bn1i vcm1i 0 rppd w=1u l=3.8u b=0
-x1icjp sp1i 0 cparasitic c=50f
-x1icjn sn1i 0 cparasitic c=50f
+x1ima vcm1i vcm1i sn1i sp1i yp1i yn1i vcmi1i vcm1i refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac k=4
+x1imb vcm1i vcm1i sn1i sp1i yp1i yn1i vcmi1i vcm1i refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac k=4
+x1iwp sp1i 0 cparasitic c=10f
+x1iwn sn1i 0 cparasitic c=10f
 x1iclp yp1i 0 cap_cmim w=14.6u l=14.6u
 x1icln yn1i 0 cap_cmim w=14.6u l=14.6u
 l1idcp sp1i vcmi1i 1meg
@@ -79,14 +73,10 @@ vvcm2v vcms2v 0 {vcm}
 rvcm2v vcms2v vcm2v 50
 x2vota gp2v gn2v yp2v yn2v cq2v vbn2v vbcn2v vbcp2v avdd 0 ota k=2
 x2vcmfb yp2v yn2v cp2v vcm2v vbp2v p1 p1b p2 p2b pre preb pd avdd 0 cmfb
-x2vcfp sp2v yn2v cap_cmim w=5.7u l=5.7u
-x2vcfn sn2v yp2v cap_cmim w=5.7u l=5.7u
-x2vcsp sp2v bp2v cap_cmim w=5.7u l=5.7u
-x2vcsn sn2v bn2v cap_cmim w=5.7u l=5.7u
-x2vrsp bp2v vcm2v 0 rppd w=1u l=3.8u b=0
-x2vrsn bn2v vcm2v 0 rppd w=1u l=3.8u b=0
-x2vcjp sp2v 0 cparasitic c=25f
-x2vcjn sn2v 0 cparasitic c=25f
+x2vma vcm2v vcm2v sn2v sp2v yp2v yn2v vcmi2v vcm2v refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac k=2
+x2vmb vcm2v vcm2v sn2v sp2v yp2v yn2v vcmi2v vcm2v refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac k=2
+x2vwp sp2v 0 cparasitic c=6f
+x2vwn sn2v 0 cparasitic c=6f
 x2vclp yp2v 0 cap_cmim w=10.6u l=10.6u
 x2vcln yn2v 0 cap_cmim w=10.6u l=10.6u
 l2vdcp sp2v vcmi2v 1meg
@@ -109,14 +99,10 @@ vvcm2i vcms2i 0 {vcm}
 rvcm2i vcms2i vcm2i 50
 x2iota gp2i gn2i yp2i yn2i cq2i vbn2i vbcn2i vbcp2i avdd 0 ota k=2
 x2icmfb yp2i yn2i cp2i vcm2i vbp2i p1 p1b p2 p2b pre preb pd avdd 0 cmfb
-x2icfp sp2i yn2i cap_cmim w=5.7u l=5.7u
-x2icfn sn2i yp2i cap_cmim w=5.7u l=5.7u
-x2icsp sp2i bp2i cap_cmim w=5.7u l=5.7u
-x2icsn sn2i bn2i cap_cmim w=5.7u l=5.7u
-x2irsp bp2i vcm2i 0 rppd w=1u l=3.8u b=0
-x2irsn bn2i vcm2i 0 rppd w=1u l=3.8u b=0
-x2icjp sp2i 0 cparasitic c=25f
-x2icjn sn2i 0 cparasitic c=25f
+x2ima vcm2i vcm2i sn2i sp2i yp2i yn2i vcmi2i vcm2i refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac k=2
+x2imb vcm2i vcm2i sn2i sp2i yp2i yn2i vcmi2i vcm2i refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac k=2
+x2iwp sp2i 0 cparasitic c=6f
+x2iwn sn2i 0 cparasitic c=6f
 x2iclp yp2i 0 cap_cmim w=10.6u l=10.6u
 x2icln yn2i 0 cap_cmim w=10.6u l=10.6u
 l2idcp sp2i vcmi2i 1meg
@@ -139,14 +125,10 @@ vvcm3v vcms3v 0 {vcm}
 rvcm3v vcms3v vcm3v 50
 x3vota gp3v gn3v yp3v yn3v cq3v vbn3v vbcn3v vbcp3v avdd 0 ota
 x3vcmfb yp3v yn3v cp3v vcm3v vbp3v p1 p1b p2 p2b pre preb pd avdd 0 cmfb
-x3vcfp sp3v yn3v cap_cmim w=4u l=4u
-x3vcfn sn3v yp3v cap_cmim w=4u l=4u
-x3vcsp sp3v bp3v cap_cmim w=4u l=4u
-x3vcsn sn3v bn3v cap_cmim w=4u l=4u
-x3vrsp bp3v vcm3v 0 rppd w=1u l=3.8u b=0
-x3vrsn bn3v vcm3v 0 rppd w=1u l=3.8u b=0
-x3vcjp sp3v 0 cparasitic c=12.5f
-x3vcjn sn3v 0 cparasitic c=12.5f
+x3vma vcm3v vcm3v sn3v sp3v yp3v yn3v vcmi3v vcm3v refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac
+x3vmb vcm3v vcm3v sn3v sp3v yp3v yn3v vcmi3v vcm3v refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac
+x3vwp sp3v 0 cparasitic c=3f
+x3vwn sn3v 0 cparasitic c=3f
 x3vclp yp3v 0 cap_cmim w=6.6u l=6.6u
 x3vcln yn3v 0 cap_cmim w=6.6u l=6.6u
 l3vdcp sp3v vcmi3v 1meg
@@ -169,14 +151,10 @@ vvcm3i vcms3i 0 {vcm}
 rvcm3i vcms3i vcm3i 50
 x3iota gp3i gn3i yp3i yn3i cq3i vbn3i vbcn3i vbcp3i avdd 0 ota
 x3icmfb yp3i yn3i cp3i vcm3i vbp3i p1 p1b p2 p2b pre preb pd avdd 0 cmfb
-x3icfp sp3i yn3i cap_cmim w=4u l=4u
-x3icfn sn3i yp3i cap_cmim w=4u l=4u
-x3icsp sp3i bp3i cap_cmim w=4u l=4u
-x3icsn sn3i bn3i cap_cmim w=4u l=4u
-x3irsp bp3i vcm3i 0 rppd w=1u l=3.8u b=0
-x3irsn bn3i vcm3i 0 rppd w=1u l=3.8u b=0
-x3icjp sp3i 0 cparasitic c=12.5f
-x3icjn sn3i 0 cparasitic c=12.5f
+x3ima vcm3i vcm3i sn3i sp3i yp3i yn3i vcmi3i vcm3i refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac
+x3imb vcm3i vcm3i sn3i sp3i yp3i yn3i vcmi3i vcm3i refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac
+x3iwp sp3i 0 cparasitic c=3f
+x3iwn sn3i 0 cparasitic c=3f
 x3iclp yp3i 0 cap_cmim w=6.6u l=6.6u
 x3icln yn3i 0 cap_cmim w=6.6u l=6.6u
 l3idcp sp3i vcmi3i 1meg

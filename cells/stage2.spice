@@ -1,10 +1,10 @@
 .subckt stage2 vinp vinn outp outn hi li hq lq p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn t55 t65 avdd dvdd vss
 
 * channel i, 2 units
-xmi vinp vinn sump sumn outp outn vcmi vcm refp refn p2 p2b p2e p2eb p1 p1b upi upbi dni dnbi zi zbi avdd vss mdac k=2
+xmi vinp vinn sump sumn outp outn vcmi vcm refp refn p2 p2b p2e p1 p1b upi upbi dni dnbi zi zbi avdd vss mdac k=2
 
 * channel q, 2 units
-xmq vinp vinn sump sumn outp outn vcmi vcm refp refn p1 p1b p1e p1eb p2 p2b upq upbq dnq dnbq zq zbq avdd vss mdac k=2
+xmq vinp vinn sump sumn outp outn vcmi vcm refp refn p1 p1b p1e p2 p2b upq upbq dnq dnbq zq zbq avdd vss mdac k=2
 
 * shared amplifier, 2 units
 xota sumn sump outp outn vcmfb vbn vbcn vbcp avdd vss ota k=2

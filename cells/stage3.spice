@@ -1,10 +1,10 @@
 .subckt stage3 vinp vinn outp outn hi li hq lq p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn t55 t65 avdd dvdd vss
 
 * channel i, 1 unit
-xmi vinp vinn sump sumn outp outn vcmi vcm refp refn p1 p1b p1e p1eb p2 p2b upi upbi dni dnbi zi zbi avdd vss mdac
+xmi vinp vinn sump sumn outp outn vcmi vcm refp refn p1 p1b p1e p2 p2b upi upbi dni dnbi zi zbi avdd vss mdac
 
 * channel q, 1 unit
-xmq vinp vinn sump sumn outp outn vcmi vcm refp refn p2 p2b p2e p2eb p1 p1b upq upbq dnq dnbq zq zbq avdd vss mdac
+xmq vinp vinn sump sumn outp outn vcmi vcm refp refn p2 p2b p2e p1 p1b upq upbq dnq dnbq zq zbq avdd vss mdac
 
 * shared amplifier, 1 unit
 xota sumn sump outp outn vcmfb vbn vbcn vbcp avdd vss ota
