@@ -16,7 +16,7 @@ vrefn refn 0 {vrefn}
 * one copy of each stage takes the voltage injections, the other the current injections
 * every copy has its own bias and vcm, so that the copies cannot couple
 * stage 1, voltage injection
-xbias1v pd vbn1v vbcn1v vbcp1v vbp1v vcmi1v ok1v avdd dvdd 0 bias
+xbias1v pd refn vbn1v vbcn1v vbcp1v vbp1v vcmi1v ok1v avdd dvdd 0 bias
 vvcm1v vcms1v 0 {vcm}
 rvcm1v vcms1v vcm1v 50
 x1vota gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota k=4
@@ -42,7 +42,7 @@ v1vcq cq1v cp1v dc 0 ac 1
 i1vcq 0 cq1v dc 0 ac 0
 
 * stage 1, current injection
-xbias1i pd vbn1i vbcn1i vbcp1i vbp1i vcmi1i ok1i avdd dvdd 0 bias
+xbias1i pd refn vbn1i vbcn1i vbcp1i vbp1i vcmi1i ok1i avdd dvdd 0 bias
 vvcm1i vcms1i 0 {vcm}
 rvcm1i vcms1i vcm1i 50
 x1iota gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota k=4
@@ -68,7 +68,7 @@ v1icq cq1i cp1i dc 0 ac 0
 i1icq 0 cq1i dc 0 ac 1
 
 * stage 2, voltage injection
-xbias2v pd vbn2v vbcn2v vbcp2v vbp2v vcmi2v ok2v avdd dvdd 0 bias
+xbias2v pd refn vbn2v vbcn2v vbcp2v vbp2v vcmi2v ok2v avdd dvdd 0 bias
 vvcm2v vcms2v 0 {vcm}
 rvcm2v vcms2v vcm2v 50
 x2vota gp2v gn2v yp2v yn2v cq2v vbn2v vbcn2v vbcp2v avdd 0 ota k=2
@@ -94,7 +94,7 @@ v2vcq cq2v cp2v dc 0 ac 1
 i2vcq 0 cq2v dc 0 ac 0
 
 * stage 2, current injection
-xbias2i pd vbn2i vbcn2i vbcp2i vbp2i vcmi2i ok2i avdd dvdd 0 bias
+xbias2i pd refn vbn2i vbcn2i vbcp2i vbp2i vcmi2i ok2i avdd dvdd 0 bias
 vvcm2i vcms2i 0 {vcm}
 rvcm2i vcms2i vcm2i 50
 x2iota gp2i gn2i yp2i yn2i cq2i vbn2i vbcn2i vbcp2i avdd 0 ota k=2
@@ -120,7 +120,7 @@ v2icq cq2i cp2i dc 0 ac 0
 i2icq 0 cq2i dc 0 ac 1
 
 * stage 3, voltage injection
-xbias3v pd vbn3v vbcn3v vbcp3v vbp3v vcmi3v ok3v avdd dvdd 0 bias
+xbias3v pd refn vbn3v vbcn3v vbcp3v vbp3v vcmi3v ok3v avdd dvdd 0 bias
 vvcm3v vcms3v 0 {vcm}
 rvcm3v vcms3v vcm3v 50
 x3vota gp3v gn3v yp3v yn3v cq3v vbn3v vbcn3v vbcp3v avdd 0 ota
@@ -146,7 +146,7 @@ v3vcq cq3v cp3v dc 0 ac 1
 i3vcq 0 cq3v dc 0 ac 0
 
 * stage 3, current injection
-xbias3i pd vbn3i vbcn3i vbcp3i vbp3i vcmi3i ok3i avdd dvdd 0 bias
+xbias3i pd refn vbn3i vbcn3i vbcp3i vbp3i vcmi3i ok3i avdd dvdd 0 bias
 vvcm3i vcms3i 0 {vcm}
 rvcm3i vcms3i vcm3i 50
 x3iota gp3i gn3i yp3i yn3i cq3i vbn3i vbcn3i vbcp3i avdd 0 ota

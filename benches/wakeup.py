@@ -32,18 +32,20 @@ def code(wave, prefix, times, vddd):
     return sum((np.interp(times, wave["t"], wave[f"{prefix}{k}"]) > vddd / 2).astype(int) << k for k in range(5))
 
 
-def main():
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat"
+def load(path):
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         sys.exit(f"{path}: unreadable ({error})")
     if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1:
         sys.exit(f"{path}: expected {len(COLUMNS) + 1} columns, got shape {np.shape(data)}")
-    t = data[:, 0]
     wave = {name: data[:, k + 1] for k, name in enumerate(COLUMNS)}
-    wave["t"] = t
+    wave["t"] = data[:, 0]
+    return wave
+
+
+def figures(wave, vddd):
+    t = wave["t"]
     half = vddd / 2
 
     wake = measure.wake_us(t, wave["pd"], wave["valid"], vddd)
@@ -58,19 +60,30 @@ def main():
     ok = following < sample_q.size
     skew = float(np.mean(sample_q[following[ok]] - sample_i[ok])) * 1e9
 
-    # each output pair is read mid-period after its register edge
-    reads = np.arange(np.ceil(ready / PERIOD) * PERIOD + PERIOD / 2, t[-1] - 1e-9, PERIOD)
-    reads = reads[np.interp(reads, t, wave["valid"]) > half]
-    if reads.size < 16:
-        sys.exit(f"wakeup: only {reads.size} valid samples, need 16")
-    errors = 0
+    # each output pair is read mid-period after its register edge, from the first gated edge on
+    rising = edges(t, wave["clkg"], half, True)
+    rising = rising[rising > released]
+    raised = rising[rising <= ready]
+    if raised.size == 0:
+        sys.exit("wakeup: valid rose before the first gated clock edge")
+    reads = np.arange(rising[0] + PERIOD / 2, t[-1] - 1e-9, PERIOD)
+    wrong = {}
     for prefix, samples, pins in (("di", sample_i, ("vinip", "vinin")), ("dq", sample_q, ("vinqp", "vinqn"))):
         instants = reads - PERIOD / 2 - LATENCY + (PERIOD / 2 if prefix == "dq" else 0)
         nearest = samples[np.argmin(np.abs(samples[None, :] - instants[:, None]), axis=1)]
         vin = np.interp(nearest, t, wave[pins[0]]) - np.interp(nearest, t, wave[pins[1]])
-        errors += measure.code_errors(code(wave, prefix, reads, vddd), vin)
+        codes = code(wave, prefix, reads, vddd)
+        wrong[prefix] = np.abs(codes - measure.ideal_code(vin)) > 1
+    first_valid = int(np.argmin(np.abs(reads - raised[-1] - PERIOD / 2)))
+    valid = (np.arange(reads.size) >= first_valid) & (np.interp(reads, t, wave["valid"]) > half)
+    if np.count_nonzero(valid) < 16:
+        sys.exit(f"wakeup: only {np.count_nonzero(valid)} valid samples, need 16")
+    errors = sum(int(np.count_nonzero(words & valid)) for words in wrong.values())
+    # clocks between the first word of the all-correct tail and the first valid word
+    either = wrong["di"] | wrong["dq"]
+    settled = int(np.flatnonzero(either)[-1]) + 1 if either.any() else 0
+    margin = first_valid - settled
 
-    rising = edges(t, wave["clkg"], half, True)
     falling = edges(t, wave["clkg"], half, False)
     setup, hold = [], []
     for name in HELD:
@@ -87,15 +100,20 @@ def main():
     if not setup or not hold:
         sys.exit("wakeup: no held decision changed, so no capture margin")
 
-    print(f"wake_us = {wake:.4f}")
-    print(f"code_errors = {errors}")
-    print(f"valid_samples = {reads.size}")
-    print(f"skew_ns = {skew:.3f}")
-    print(f"capture_setup_ns = {min(setup) * 1e9:.3f}")
-    print(f"capture_hold_ns = {min(hold) * 1e9:.3f}")
+    result = {"wake_us": wake, "code_errors": errors, "valid_samples": int(np.count_nonzero(valid)),
+              "margin_clocks": margin, "skew_ns": skew,
+              "capture_setup_ns": min(setup) * 1e9, "capture_hold_ns": min(hold) * 1e9}
     for stage in (1, 2, 3):
         cm = (np.interp(ready, t, wave[f"o{stage}p"]) + np.interp(ready, t, wave[f"o{stage}n"])) / 2
-        print(f"ota{stage}_cm_v = {cm:.4f}")
+        result[f"ota{stage}_cm_v"] = cm
+    return result
+
+
+def main():
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    wave = load(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat")
+    for name, value in figures(wave, vddd).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

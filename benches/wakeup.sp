@@ -10,7 +10,7 @@ llapipe wakeup: release of pd with slow distinct signals on I and Q
 
 * trtol back to 7 beside the xspice devices, and the whole-circuit tolerance
 .option xtrtol=7 reltol=1e-3 klu
-.param tper=40n trel=100n
+.param tper=40n trel=300n
 
 * supplies and references
 vavdd avdd 0 {vdd}
@@ -38,6 +38,13 @@ rpd pds pd 50
 
 xdut vinip vinin vinqp vinqn refp refn clk pd h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q clkg bias_ok avdd dvdd 0 llapipe
 
+* sleep state: the ladder is cut at its bottom, so vcm and every tap sit at refp, and the
+* floating cmfb capacitors have drifted to the rails, the far side from their working charge
+.ic v(xdut.vcm)={vrefp} v(xdut.t45)={vrefp} v(xdut.t50)={vrefp} v(xdut.t55)={vrefp} v(xdut.t65)={vrefp} v(xdut.t70)={vrefp} v(xdut.t75)={vrefp}
+.ic v(xdut.xs1.xcore.xcmfb.actl)={vdd} v(xdut.xs1.xcore.xcmfb.bctl)={vdd} v(xdut.xs1.xcore.vcmfb)={vdd}
+.ic v(xdut.xs2.xcmfb.actl)={vdd} v(xdut.xs2.xcmfb.bctl)={vdd} v(xdut.xs2.vcmfb)={vdd}
+.ic v(xdut.xs3.xcmfb.actl)={vdd} v(xdut.xs3.xcmfb.bctl)={vdd} v(xdut.xs3.vcmfb)={vdd}
+
 * controller, bridged with explicit delays
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=200p t_fall=200p)
@@ -46,7 +53,7 @@ xctl clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q
 
 .control
 save v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-tran 50p 2.2u 0 1n uic
+tran 50p 2.4u 0 1n uic
 set wr_singlescale
 linearize
 wrdata wakeup.dat v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)

@@ -1,7 +1,8 @@
-.subckt bias pd vbn vbcn vbcp vbp vcmi bias_ok avdd dvdd vss
+.subckt bias pd refn vbn vbcn vbcp vbp vcmi bias_ok avdd dvdd vss
 
 * power-down complement
 xpdinv pdb pd dvdd vss sg13g2_inv_1
+xpdinva pdba pd avdd vss sg13g2_inv_1   $ for the avdd clamps, which must stay off when dvdd is low
 
 * beta multiplier, 10 uA
 xn1 vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ reference device, every tail finger copies it
@@ -45,7 +46,28 @@ xcvbp vbp avdd cap_cmim w=18u l=18u   $ 0.5 pF against switched-capacitor kicks
 xd1 det vbp avdd avdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ load finger copy, follows the tails rather than the fast pmos gate
 xd2 det vbn ddeg vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u   $ half of xn2, so 0.5 at the final point and 2 near zero
 xrd ddeg vss vss rsil w=0.5u l=1090u b=0   $ twice the multiplier resistor
-xdbuf bias_ok det dvdd vss sg13g2_buf_1
+
+* supply detectors
+* each supply is divided by 2.62 and compared with refn (0.4 V), so it trips near 1.05 V, below the 1.08 V floor
+xadiv1 avdd atap vss rhigh w=0.5u l=60u b=0   $ about 4 uA at 1.2 V
+xadiv2 atap afoot vss rhigh w=0.5u l=37u b=0   $ trips near 1.05 V
+xafoot afoot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ opens the divider in power-down
+xddiv1 dvdd dtap vss rhigh w=0.5u l=60u b=0   $ as xadiv1
+xddiv2 dtap dfoot vss rhigh w=0.5u l=37u b=0   $ as xadiv2
+xdfoot dfoot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xafoot
+xat atail vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 2.5 uA
+xa1 amir atap atail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa2 aok refn atail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa3 amir amir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa4 aok amir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvt dtail vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 2.5 uA
+xv1 dmir dtap dtail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xv2 dok refn dtail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xv3 dmir dmir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xv4 dok dmir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* current and both supplies
+xok bias_ok det aok dok dvdd vss sg13g2_and3_1
 
 * power-down clamps
 xk1 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small clamp, only holds a node
@@ -56,4 +78,6 @@ xk5 vbcn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xk6 vbcp pdb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small clamp, only holds a node
 xk7 vbp pdb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small clamp, only holds a node
 xk8 det pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ small clamp, only holds a node
+xk9 aok pdba avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ held high, where the comparator has no path to vss
+xk10 dok pdba avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xk9
 .ends

@@ -11,7 +11,7 @@ xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng} ad={0.19u*wp} as={0.21u*wp
 xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng={ng} ad={0.19u*wp} as={0.19u*wp} pd={wp+0.38u*ng} ps={wp+0.38u*ng}
 .ends drvnor2
 
-.subckt phasegen clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg dvdd vss
+.subckt phasegen clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg dvdd vss
 
 * clock stop
 * clk reaches only pin A (the pmos next to dvdd), so no node fed from dvdd moves while pd is high
@@ -21,10 +21,13 @@ xpdb pdb pd dvdd vss sg13g2_inv_1
 xsleep sleep pd dvdd vss sg13g2_buf_2 ; static, gates the stack headers of the big drivers
 
 * release synchroniser
+* held in reset until the bias and both supplies are up, so the cmfb preset meets a settled vbp
+* and a power-up with pd low starts no phase early
 xone one dvdd vss sg13g2_tiehi
-xsync1 sync1 sync1n clkr one pdb dvdd vss sg13g2_dfrbp_1
-xsync2 run stop clkr sync1 pdb dvdd vss sg13g2_dfrbp_1
-xsync3 runlate runlaten clkr run pdb dvdd vss sg13g2_dfrbp_1
+xready ready pdb bias_ok dvdd vss sg13g2_and2_1
+xsync1 sync1 sync1n clkr one ready dvdd vss sg13g2_dfrbp_1
+xsync2 run stop clkr sync1 ready dvdd vss sg13g2_dfrbp_1
+xsync3 runlate runlaten clkr run ready dvdd vss sg13g2_dfrbp_1
 xgate gclk clkn run dvdd vss sg13g2_lgcp_1
 xgclkn gclkn gclk dvdd vss sg13g2_inv_1
 
