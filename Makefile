@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIG = signoff/llapipe.toml
 CORNER ?= typical
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE = signoff/stage1_core.toml
 BENCHES = convert wakeup sleep settling stability startup gain_match
 
-.PHONY: all rtl lint pytest signoff test convert instances $(BENCHES) clean
+.PHONY: all rtl lint pytest signoff test convert instances $(BENCHES) layout extract drawn layout-picture clean
 
 all: rtl
 
@@ -32,6 +34,20 @@ $(filter-out convert,$(BENCHES)): rtl
 
 instances:
 	$(PYTHON) benches/instances.py
+
+layout: build/layout/stage1_core.gds
+
+build/layout/stage1_core.gds: layout/stage1_core.py cells/stage1_core.spice cells/mdac.spice cells/ota.spice cells/cmfb.spice
+	$(KLAYOUT) -r layout/stage1_core.py
+
+extract: layout
+	signoff extract $(CORE) stage1_core
+
+drawn: layout
+	signoff run $(CORE) --only drc,lvs,pex
+
+layout-picture: layout
+	$(KLAYOUT) -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -1,18 +1,13 @@
 .subckt stage1_core vinip vinin vinqp vinqn outp outn upi upbi dni dnbi zi zbi upq upbq dnq dnbq zq zbq p1 p1b p2 p2b p1e p2e pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn avdd vss
 
 * channel i, 4 units
-xmi vinip vinin sump sumn outp outn vcmi vcm refp refn p1 p1b p1e p2 p2b upi upbi dni dnbi zi zbi avdd vss mdac k=4
+xmi vinip vinin sump sumn outp outn vcmi vcm refp refn p1 p1b p1e p2 p2b upi upbi dni dnbi zi zbi avdd vss mdac_units k=4
 
 * channel q, 4 units
-xmq vinqp vinqn sump sumn outp outn vcmi vcm refp refn p2 p2b p2e p1 p1b upq upbq dnq dnbq zq zbq avdd vss mdac k=4
+xmq vinqp vinqn sump sumn outp outn vcmi vcm refp refn p2 p2b p2e p1 p1b upq upbq dnq dnbq zq zbq avdd vss mdac_units k=4
 
 * shared amplifier, 4 units
 xota sumn sump outp outn vcmfb vbn vbcn vbcp avdd vss ota k=4
 xcmfb outp outn vcmfb vcm vbp p1 p1b p2 p2b pre preb pd avdd vss cmfb
 
-* wire loads
-xw1 sump vss cparasitic c=10f
-xw2 sumn vss cparasitic c=10f
-xw3 outp vss cparasitic c=50f
-xw4 outn vss cparasitic c=50f
 .ends stage1_core
