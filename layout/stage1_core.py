@@ -236,14 +236,17 @@ class Row:
 
 PAIRS = [("sump", "sumn"), ("outp", "outn"), ("vinip", "vinin"), ("vinqp", "vinqn"),
          ("xmi.tsp", "xmi.tsn"), ("xmq.tsp", "xmq.tsn"), ("xota.drn", "xota.drp"), ("xota.srn", "xota.srp")]
+GAP = "gap"
+LOCAL = ("sump", "sumn", "outp", "outn")
 
 
 def with_pairs(nets):
-    ordered = list(nets)
+    """Pairs next to each other with one empty track between them, which halves their coupling."""
+    ordered = [net for net in nets if net != GAP]
     for first, second in PAIRS:
         if first in ordered and second in ordered:
             ordered.remove(second)
-            ordered.insert(ordered.index(first) + 1, second)
+            ordered[ordered.index(first) + 1:ordered.index(first) + 1] = [GAP, second]
     return ordered
 
 
@@ -320,7 +323,7 @@ def main():
             nets = with_pairs(dict.fromkeys(nets))
             levels = {net: snap(y - n * TRACK) for n, net in enumerate(nets)}
             channels.append((levels, above + below))
-            y = levels[nets[-1]] - 1.0
+            y = snap(y - (len(nets) - 1) * TRACK) - 1.0
 
     for levels, feeders in channels:
         for row in feeders:
@@ -328,31 +331,32 @@ def main():
                 stubs.append((net, point.x, point.y, levels[net], layer))
                 tracks.setdefault((net, levels[net]), []).append(point.x)
 
-    # spines on the right, one for each net, pairs side by side
+    # spines on the right, one for each net; the summing nodes and outputs get theirs over their leftmost
+    # stub, which keeps them short and apart
     right = max(row.right for _, row in device_rows + [("", row) for row in array + [cmfb_caps]]) + 2.0
-    nets = with_pairs(dict.fromkeys([net for net, _ in tracks]))
-    spines = {net: snap(right + n * TRACK) for n, net in enumerate(nets)}
+    nets = with_pairs(dict.fromkeys([net for net, _ in tracks if net not in LOCAL]))
+    spines = {net: snap(right + n * TRACK) for n, net in enumerate(nets) if net != GAP}
+    for net in LOCAL:
+        spines[net] = min(x for (name, _), xs in tracks.items() if name == net for x in xs)
 
-    # paired tracks start at the same x, so that p and n run the same length
-    starts = {}
+    # paired tracks span the same x, so that p and n run the same length
+    spans = {}
     for (net, level), xs in tracks.items():
-        starts[(net, level)] = min(xs)
+        spans[(net, level)] = (min(xs + [spines[net]]), max(xs + [spines[net]]))
     for first, second in PAIRS:
-        for (net, level) in list(starts):
-            if net == first:
-                twin = next((key for key in starts if key[0] == second and abs(key[1] - level) < TRACK * 1.5), None)
-                if twin:
-                    starts[(net, level)] = starts[twin] = min(starts[(net, level)], starts[twin])
+        for net, level in list(spans):
+            twin = next((key for key in spans if net == first and key[0] == second and abs(key[1] - level) < TRACK * 2.5), None)
+            if twin:
+                spans[(net, level)] = spans[twin] = (min(spans[(net, level)][0], spans[twin][0]), max(spans[(net, level)][1], spans[twin][1]))
 
     # stubs, tracks and spines
     for net, x, y0, level, layer in stubs:
         draw.box(layer, x - WIRE / 2, min(y0, level), x + WIRE / 2, max(y0, level))
         draw.via(layer, "Metal3", x, level) if layer == "Metal2" else draw.via("Metal3", layer, x, level)
     reach = {}
-    for (net, level), start in starts.items():
-        end = spines[net]
+    for (net, level), (start, end) in spans.items():
         draw.box("Metal3", start - PAD / 2, level - WIRE / 2, end + PAD / 2, level + WIRE / 2)
-        draw.via("Metal3", "Metal4", end, level)
+        draw.via("Metal3", "Metal4", spines[net], level)
         reach.setdefault(net, []).append(level)
 
     # substrate and well ties above each device row
