@@ -69,7 +69,9 @@ The tests, the pytest suite and then the whole sign-off on every configuration i
 
     bash .ci/run
 
-`.ci/run` makes a Python environment in build/venv and then runs `make test`. `make BENCH CORNER=slow_cold` runs one bench at one corner, and `make instances` counts the MOS instances of the whole circuit and of each block.
+`.ci/run` makes a Python environment in build/venv and then runs `make test`.
+
+The stage-1 core is drawn by a klayout.db script. `make layout` writes build/layout/stage1_core.gds, `make drawn` runs its DRC, LVS and extraction through signoff/stage1_core.toml, and `make extract` writes the extracted netlist to build/extracted/stage1_core.spice. `make layout-picture` renews doc/stage1_core_layout.png. `make BENCH CORNER=slow_cold` runs one bench at one corner, and `make instances` counts the MOS instances of the whole circuit and of each block.
 
 ## Layout of the sources
 
@@ -78,7 +80,8 @@ The tests, the pytest suite and then the whole sign-off on every configuration i
 | cells/ | one SPICE subcircuit a block, and the levels above them (stage1_core, stage1, stage2, stage3, flash, llapipe) |
 | benches/ | ngspice decks, their Python post scripts, the convert command, and block decks run by hand (comparator.sp, phases.sp, subdac.sp) |
 | rtl/ | the controller |
+| layout/ | the klayout.db script that draws the stage-1 core, and the one that renders its picture |
 | model/ | measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suite, with its decks in tests/cases |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, picture of the stage-1 core layout |
