@@ -235,14 +235,25 @@ class Row:
 
 
 PAIRS = [("sump", "sumn"), ("outp", "outn"), ("vinip", "vinin"), ("vinqp", "vinqn"),
-         ("xmi.tsp", "xmi.tsn"), ("xmq.tsp", "xmq.tsn"), ("xota.drn", "xota.drp"), ("xota.srn", "xota.srp")]
+         ("xota.drn", "xota.drp"), ("xota.srn", "xota.srp")]
 GAP = "gap"
 LOCAL = ("sump", "sumn", "outp", "outn")
 
 
+PLATES = [(f"{channel}.bs{side}", f"{channel}.ts{side}", f"{channel}.bf{side}") for channel in ("xmi", "xmq") for side in "pn"]
+
+
 def with_pairs(nets):
-    """Pairs next to each other with one empty track between them, which halves their coupling."""
+    """Pairs next to each other with one empty track between them, which halves their coupling. A top plate
+    runs between its sampling and its feedback bottom plates, so that both caps gain the same coupling."""
     ordered = [net for net in nets if net != GAP]
+    for sampling, top, feedback in PLATES:
+        if top in ordered:
+            for net in (sampling, feedback):
+                if net in ordered:
+                    ordered.remove(net)
+            at = ordered.index(top)
+            ordered[at:at + 1] = [sampling, top, feedback]
     for first, second in PAIRS:
         if first in ordered and second in ordered:
             ordered.remove(second)
@@ -343,7 +354,8 @@ def main():
     spans = {}
     for (net, level), xs in tracks.items():
         spans[(net, level)] = (min(xs + [spines[net]]), max(xs + [spines[net]]))
-    for first, second in PAIRS:
+    for group in PAIRS + [plates[::2] for plates in PLATES] + [plates[:2] for plates in PLATES]:
+        first, second = group
         for net, level in list(spans):
             twin = next((key for key in spans if net == first and key[0] == second and abs(key[1] - level) < TRACK * 2.5), None)
             if twin:
