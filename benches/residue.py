@@ -11,16 +11,16 @@ from model import measure
 COLUMNS = ["o1p", "o1n", "p1e", "p2e", "id", "qd"]
 
 
-def load(name):
+def load(name, columns=COLUMNS):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / name
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         sys.exit(f"{path}: unreadable ({error})")
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 100:
-        sys.exit(f"{path}: expected {len(COLUMNS) + 1} columns, got shape {np.shape(data)}")
-    wave = {name: data[:, k + 1] for k, name in enumerate(COLUMNS)}
+    if data.ndim != 2 or data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
+        sys.exit(f"{path}: expected {len(columns) + 1} columns, got shape {np.shape(data)}")
+    wave = {name: data[:, k + 1] for k, name in enumerate(columns)}
     wave["t"] = data[:, 0]
     return wave
 

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 import residue
 from model import measure
 
@@ -10,9 +12,21 @@ TSTART, TSTEP = 600e-9, 160e-9
 SLOW_TSTART, SLOW_TSTEP = 800e-9, 400e-9
 
 
+def top_plate_mv(wave, vddd):
+    """Worst distance of an I top plate from vcmi where p1e falls and the sample is taken."""
+    edges = residue.falling_edges(wave["t"], wave["p1e"], vddd / 2)
+    edges = edges[edges > TSTART]
+    worst = 0.0
+    for plate in ("tsp", "tsn"):
+        distance = np.interp(edges, wave["t"], wave[plate]) - np.interp(edges, wave["t"], wave["vcmi"])
+        worst = max(worst, float(np.max(np.abs(distance))))
+    return worst * 1e3
+
+
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    fast = residue.residues(residue.load("settling_fast.dat"), vddd)
+    fast_wave = residue.load("settling_fast.dat", residue.COLUMNS + ["vcmi", "tsp", "tsn"])
+    fast = residue.residues(fast_wave, vddd)
     slow = residue.residues(residue.load("settling_slow.dat"), vddd)
 
     def at(run, ch, start, step, config):
@@ -30,6 +44,7 @@ def main():
     _, overrange = measure.worst(over)
     print(f"settle_error_mv = {settle:.4f}")
     print(f"overrange_error_mv = {overrange:.4f}")
+    print(f"top_plate_mv = {top_plate_mv(fast_wave, vddd):.4f}")
     for name, value in sorted(step.items()):
         print(f"settle_{name}_mv = {value:.4f}")
     for (ch, c), value in sorted(settled.items()):

@@ -37,12 +37,13 @@ rpd pds pd 50
 
 xdut vinip vinin vinqp vinqn refp refn clk pd o1p o1n p1e p2e avdd dvdd 0 stage1_bench
 
+* the top plates are the extracted core's nets, so the deck fails on the schematic
 .control
-save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
+save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd) v(xdut.vcmi) v(xdut.xs1.xcore.xmi_tsp) v(xdut.xs1.xcore.xmi_tsn)
 set wr_singlescale
 tran 50p 1.25u 0 1n uic
 linearize
-wrdata settling_fast.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
+wrdata settling_fast.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd) v(xdut.vcmi) v(xdut.xs1.xcore.xmi_tsp) v(xdut.xs1.xcore.xmi_tsn)
 reset
 alterparam tper=200n
 alterparam tstep=400n

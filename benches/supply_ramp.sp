@@ -11,23 +11,23 @@ vdvdd dvdd 0 pwl(0 0 {tramp} {vddd})
 vrefn refn 0 {vrefn}
 vpd pd 0 0
 
-* the clock follows dvdd, with edges of about 0.6 ns, through 50 ohm
-bclk clks 0 v=v(dvdd)*(0.5+0.5*tanh(20*sin(2*pi*time/tper)))
-rclk clks clk 50
+* the clock through 50 ohm into a buffer on dvdd, so that its swing follows the ramp
+vclk clks 0 pulse(0 {vddd} 0 0.5n 0.5n {tper/2-0.5n} {tper})
+rclk clks clkin 50
+xclk clk clkin dvdd 0 sg13g2_buf_1
 
 xbias pd refn vbn vbcn vbcp vbp vcmi bias_ok avdd dvdd 0 bias
 xph clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg dvdd 0 phasegen
 
-* controller with every decision low
+* controller with every decision low, outputs 2 ns after the clock edge as in the whole-circuit decks
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
-.model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=200p t_fall=200p)
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=100p
+.model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=500p t_fall=500p)
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
 xctl clkg pd bias_ok 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb
 
 .control
-save v(avdd) v(dvdd) v(bias_ok) v(valid) v(p1) v(xbias.det) v(xbias.aok) v(xbias.dok)
+save v(avdd) v(dvdd) v(bias_ok) v(valid) v(p1)
 tran 1n 11.5u 0 2n
-wrdata $RUNDIR/ramp.dat v(avdd) v(bias_ok) v(valid) v(p1) v(xbias.det) v(xbias.aok) v(xbias.dok)
 meas tran t_ok when v(bias_ok)=0.6 rise=1
 meas tran t_valid when v(valid)=0.6 rise=1
 meas tran t_phase when v(p1)=0.5 rise=1

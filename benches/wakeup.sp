@@ -39,16 +39,18 @@ rpd pds pd 50
 xdut vinip vinin vinqp vinqn refp refn clk pd h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q clkg bias_ok avdd dvdd 0 llapipe
 
 * sleep state: the ladder is cut at its bottom, so vcm and every tap sit at refp, and the
-* floating cmfb capacitors have drifted to the rails, the far side from their working charge
+* floating cmfb capacitors have drifted to the rails, the far side from their working charge;
+* stage 1 is named as extracted, so the deck fails on its schematic
 .ic v(xdut.vcm)={vrefp} v(xdut.t45)={vrefp} v(xdut.t50)={vrefp} v(xdut.t55)={vrefp} v(xdut.t65)={vrefp} v(xdut.t70)={vrefp} v(xdut.t75)={vrefp}
-.ic v(xdut.xs1.xcore.xcmfb.actl)={vdd} v(xdut.xs1.xcore.xcmfb.bctl)={vdd} v(xdut.xs1.xcore.vcmfb)={vdd}
+.ic v(xdut.xs1.xcore.xcmfb_actl)={vdd} v(xdut.xs1.xcore.xcmfb_bctl)={vdd} v(xdut.xs1.xcore.vcmfb)={vdd}
 .ic v(xdut.xs2.xcmfb.actl)={vdd} v(xdut.xs2.xcmfb.bctl)={vdd} v(xdut.xs2.vcmfb)={vdd}
 .ic v(xdut.xs3.xcmfb.actl)={vdd} v(xdut.xs3.xcmfb.bctl)={vdd} v(xdut.xs3.vcmfb)={vdd}
 
 * controller, bridged with explicit delays
+* its outputs move 2 ns after the clock edge: an output event on the phase edges stopped fast_hot runs with timestep too small
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
-.model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=200p t_fall=200p)
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=100p
+.model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=500p t_fall=500p)
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
 xctl clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb
 
 .control

@@ -21,13 +21,12 @@ xpdb pdb pd dvdd vss sg13g2_inv_1
 xsleep sleep pd dvdd vss sg13g2_buf_2 ; static, gates the stack headers of the big drivers
 
 * release synchroniser
-* held in reset until the bias and both supplies are up, so the cmfb preset meets a settled vbp
-* and a power-up with pd low starts no phase early
-xone one dvdd vss sg13g2_tiehi
-xready ready pdb bias_ok dvdd vss sg13g2_and2_1
-xsync1 sync1 sync1n clkr one ready dvdd vss sg13g2_dfrbp_1
-xsync2 run stop clkr sync1 ready dvdd vss sg13g2_dfrbp_1
-xsync3 runlate runlaten clkr run ready dvdd vss sg13g2_dfrbp_1
+* the phases start once bias_ok has risen, and the first flop then holds itself until pd,
+* so that a dip of bias_ok never stops the phases and presets the cmfb again
+xhold hold bias_ok sync1 dvdd vss sg13g2_or2_1
+xsync1 sync1 sync1n clkr hold pdb dvdd vss sg13g2_dfrbp_1
+xsync2 run stop clkr sync1 pdb dvdd vss sg13g2_dfrbp_1
+xsync3 runlate runlaten clkr run pdb dvdd vss sg13g2_dfrbp_1
 xgate gclk clkn run dvdd vss sg13g2_lgcp_1
 xgclkn gclkn gclk dvdd vss sg13g2_inv_1
 
@@ -84,10 +83,10 @@ xc2b c2b c2n dvdd vss sg13g2_buf_4
 xl2n l2n c2n dvdd vss sg13g2_buf_1 ; strobe delay
 xl2 l2 sleep l2n dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.35 ns at slow_cold
 
-* cmfb preset for the first period
-xpren pren run runlaten dvdd vss sg13g2_nand2_1
-xpre pre sleep pren dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.4 ns at slow_cold
-xpreb preb pren dvdd vss sg13g2_buf_4
+* cmfb preset from the release of pd until the first phase period ends
+* every vcmfb then follows vbp down as the bias starts, instead of dumping its charge on vbp later
+xpre pre sleep runlate dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.4 ns at slow_cold
+xpreb preb sleep runlate dvdd vss sg13g2_or2_2
 
 * controller clock
 xclkg clkg sleep stop gclk dvdd vss sg13g2_nor3_2

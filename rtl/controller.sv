@@ -18,7 +18,7 @@ module controller (
     output logic       valid
 );
 
-    localparam int WAKE_CLOCKS = 12;
+    localparam int WAKE_CLOCKS = 8;
     localparam int COUNT_BITS = $clog2(WAKE_CLOCKS + 1);
 
     function automatic logic [1:0] stage_bits(input logic high, input logic low);
