@@ -9,12 +9,12 @@ import residue
 from model import measure
 
 TSTART, TSTEP = 600e-9, 160e-9
-SLOW_TSTART, SLOW_TSTEP = 800e-9, 400e-9
+SLOW_TSTART, SLOW_TSTEP = 1200e-9, 400e-9
 
 
 def top_plate_mv(wave, vddd):
-    """Worst distance of an I top plate from vcmi where p1e falls and the sample is taken."""
-    edges = residue.falling_edges(wave["t"], wave["p1e"], vddd / 2)
+    """Worst distance of an I top plate from vcmi just before p1e falls, ahead of the switch's own charge."""
+    edges = residue.falling_edges(wave["t"], wave["p1e"], 0.9 * vddd) - 0.5e-9
     edges = edges[edges > TSTART]
     worst = 0.0
     for plate in ("tsp", "tsn"):

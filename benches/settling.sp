@@ -47,9 +47,9 @@ wrdata settling_fast.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd) v(xdut.vcmi) v(
 reset
 alterparam tper=200n
 alterparam tstep=400n
-alterparam tstart=800n
+alterparam tstart=1200n
 reset
-tran 100p 1.65u 0 1n uic
+tran 100p 2.05u 0 1n uic
 linearize
 wrdata settling_slow.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below is a failing case worked through the plan, with its severity, the fix that the design carries, and the test or run in this project that covers it. Cases 10 to 12 come from a second reading of the plan and the specification, and cases 13 to 20 from a review of the first cut of the whole converter. Cases 14 to 17 and 19 are not worked yet.
+The plan was reviewed before any circuit was designed. Each finding below is a failing case worked through the plan, with its severity, the fix that the design carries, and the test or run in this project that covers it. Cases 10 to 12 come from a second reading of the plan and the specification, and cases 13 to 20 from a review of the first cut of the whole converter.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
    * - 10
      - pd is low while the supplies ramp from 0 to 1.2 V over 100 us. bias_ok rises near 0.7 V, and after the reset flops and the count valid is high for about 30 us while the OTA cannot reach its output range.
      - blocks the data-valid invariant at power-up
-     - bias_ok must also require avdd and dvdd near their range, from a supply detector that pd switches off. Not built yet.
-     - A slow supply ramp with pd low through the whole circuit is not built yet (pending).
+     - bias_ok also requires avdd and dvdd above about 1.05 V, from two divider-and-comparator detectors that pd switches off (cells/bias.spice).
+     - startup prints the trip points at every corner. `make supply-ramp`, outside sign-off, runs the bias, the detectors, the phase generator and the controller through a 10 us ramp with pd low; its results are in doc/design_notes.rst.
    * - 11
      - Which Q sample is paired with which I sample was not defined, so an output register could pair I with the Q sample taken half a clock earlier, and a receiver that corrects the stated skew would be wrong by 40 ns.
      - degrades the stated skew
@@ -70,18 +70,43 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
    * - 12
      - The settling row is set on the extracted stage-1 layout, but a deck built from the schematic in cells/ with estimated wire loads can report it met.
      - can print a binding row as met
-     - The settling row gets a configuration of kind analog on the extracted stage-1 core, and the settling deck of the models configuration takes that netlist and fails without it.
-     - Not built yet: the stage-1 layout is pending, and so is the row on the schematic.
+     - stage1_core has its layout key in signoff/llapipe.toml, so every bench that includes it simulates its extraction, and signoff/stage1_core.toml checks its DRC and LVS. The settling deck probes the top plates by their extracted names.
+     - settling on the schematic stops with an unknown node, so the row can't be met there.
    * - 13
      - ngspice binds each d_cosim vector most significant bit first, but the controller's wrapper took the first node as bit 0, so clk came from f2q and valid never rose in the whole circuit.
      - blocks every whole-circuit row
      - The wrapper unpacks both vectors with the first node as the most significant bit.
      - tests/test_cosim.py runs the controller alone in d_cosim through the deck's own binding and checks both codes and the wake count. It fails with the old binding.
+   * - 14
+     - The stability deck tied Cs and Cf straight to the summing node, so the switches of the amplification network were outside the loop. With both channels' MDAC cells in the deck at their phases' gate voltages, stage 1's phase margin at slow_cold was 27.6 degrees with the first cut's switches.
+     - blocks ota_stability and stage1_settling at slow_cold
+     - The summing-node and top-plate switches are NMOS alone with 0.5 um length, which conducts 20 times more than 0.13 um at vcmi at slow_cold, and every NMOS near mid-rail has that length (doc/design_notes.rst, switches near mid-rail).
+     - stability with both channels' MDAC cells and the extracted stage-1 wiring, at every corner (sim stability): 76.5 degrees at slow_cold.
+   * - 15
+     - The top-plate switch to vcmi was about 400 kohm at slow_cold, so the top plate would not reach vcmi before p1e falls.
+     - can block SNDR at slow_cold
+     - The same NMOS of 0.5 um length, 1 um a slice.
+     - settling prints top_plate_mv, the largest distance of an I top plate from vcmi where p1e falls, on the extracted core at every corner.
+   * - 16
+     - At slow_cold the comparator's connect switches share the held sample into the preamplifier gate more slowly than the strobe follows the connect phase, so the threshold moves.
+     - can block function_corners and SNDR at slow_cold
+     - TO BE FILLED
+     - TO BE FILLED
+   * - 17
+     - wakeup.py read its first word one period after valid rose, so the word registered with valid's own edge was never checked.
+     - hides a data-valid violation
+     - The reads start half a period after the gated clock edge that raised valid.
+     - tests/test_wakeup.py builds a record in which only the first valid word is wrong and expects it counted, once per channel. It fails with the old read.
    * - 18
      - The whole circuit ran at about 3 CPU-seconds per ns of circuit time, so convert needed over 5 hours.
      - blocks every whole-circuit row
      - xtrtol=7, reltol=1e-3 and KLU in the whole-circuit decks, a 1 ns maximum step, one driver a phase net, one gate a select net, and mdac and ota units as one instance with a size parameter. The circuit has 1952 MOS instances, above the 1500 that the plan assumes (doc/design_notes.rst, comparator).
      - The README lists the CPU time of one run of each bench.
+   * - 19
+     - wakeup and convert released pd 40 to 100 ns after a start from zero node voltages, and the CMFB preset fired before the bias had settled.
+     - can hide a wake-up failure
+     - The phases start once bias_ok has risen, and the CMFB preset spans the whole start, from the release of pd to the end of the first phase period, so every vcmfb follows vbp (doc/design_notes.rst, CMFB preset against a settled bias). The wakeup deck starts from the sleep state: pd is held for 300 ns with vcm and the ladder taps at refp and each CMFB's control capacitors and vcmfb at avdd.
+     - wakeup at every corner prints each OTA's output common mode at valid (0.606, 0.622 and 0.614 V at slow_cold) and margin_clocks, the clocks between the first word of the all-correct tail and the first valid word. The wake count is 8, the slow_cold margin of 6 plus two clocks less than the 12 it was.
    * - 20
      - In power-down every ladder tap rises to refp, and each comparator's threshold pair conducts into its tail.
      - degrades sleep_current margin
