@@ -1,6 +1,7 @@
 """gain_match: stage-1 residue gain of each channel from four DC levels, and their mismatch."""
 
 import os
+import pathlib
 import sys
 
 import numpy as np
@@ -8,23 +9,60 @@ import numpy as np
 import residue
 from model import measure
 
-TSTART, TSTEP = 600e-9, 80e-9
+LEVELS = 4
+DECISIONS = {"i": (1, 2), "q": (3, 4)}
+
+
+def decisions(name):
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        sys.exit(f"{path}: unreadable ({error})")
+    if data.ndim != 2 or data.shape[1] != 5:
+        sys.exit(f"{path}: expected 5 columns, got shape {np.shape(data)}")
+    return data
+
+
+def settled(wave, held, vddd):
+    """Residue of each channel at each DC level, taken where the amplification just before it
+    was the other channel's at the mirrored level.
+
+    The shared amplifier carries about 1% of the other channel's last residue into the next
+    phase, so only those residues show the gain of a DC sweep. Where a level has more than one,
+    the last is kept. Each one kept must have been amplified with the middle decision.
+    """
+    t = wave["t"]
+    ends = residue.residues(wave, vddd)
+    sampled = {"i": residue.falling_edges(t, wave["p1e"], vddd / 2),
+               "q": residue.falling_edges(t, wave["p2e"], vddd / 2)}
+    source = {"i": wave["id"], "q": wave["qd"]}
+    phases = []
+    for ch in "iq":
+        for end, value in zip(*ends[ch]):
+            k = np.flatnonzero(sampled[ch] < end)
+            if k.size:
+                phases.append((end, ch, float(np.interp(sampled[ch][k[-1]], t, source[ch])), float(value)))
+    phases.sort()
+
+    found = {"i": {}, "q": {}}
+    for before, (end, ch, level, value) in zip(phases, phases[1:]):
+        if before[1] != ch and abs(before[2] + level) < 1e-6:
+            found[ch][round(level, 6)] = (end, value)
+    for ch, levels in found.items():
+        if len(levels) != LEVELS:
+            raise measure.RecordError(f"channel {ch}: {len(levels)} levels read, expected {LEVELS}")
+        for level, (end, _) in levels.items():
+            if max(np.interp(end - 50e-12, held[:, 0], held[:, k]) for k in DECISIONS[ch]) > vddd / 2:
+                raise measure.RecordError(f"channel {ch}: {level * 1e3:.1f} mV is outside the middle decision region")
+        found[ch] = {level: value for level, (_, value) in levels.items()}
+    return found
 
 
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    wave = residue.load("gain_match.dat")
-    ends = residue.residues(wave, vddd)
-    source = {"i": wave["id"], "q": wave["qd"]}
-    gains = {}
-    for ch in "iq":
-        edges, values = ends[ch]
-        levels, outs = [], []
-        for config in range(4):
-            end = TSTART + (config + 1) * TSTEP
-            outs.append(residue.last_before(edges, values, end))
-            levels.append(float(np.interp(end - TSTEP / 2, wave["t"], source[ch])))
-        gains[ch] = measure.gain(levels, outs)
+    found = settled(residue.load("gain_match.dat"), decisions("gain_match_decisions.dat"), vddd)
+    gains = {ch: measure.gain(list(found[ch]), list(found[ch].values())) for ch in "iq"}
     print(f"gain_mismatch_pct = {measure.gain_mismatch_pct(gains['i'], gains['q']):.5f}")
     print(f"gain_i = {gains['i']:.5f}")
     print(f"gain_q = {gains['q']:.5f}")

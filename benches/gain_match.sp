@@ -1,12 +1,12 @@
-llapipe gain_match: stage-1 residue against four DC levels on each channel
+llapipe gain_match: stage-1 residue gain of each channel from four DC levels
 
 .include cells/stage1_core.spice
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include benches/stage1_bench.spice
 
-.option klu
-.param tper=40n trel=20n tstep=80n tstart=600n
+.option klu reltol=3e-4
+.param tper=40n trel=5n tclk=300n tlevel={tclk+3.25*tper} tstep={2*tper}
 
 * supplies and references
 vavdd avdd 0 {vdd}
@@ -16,9 +16,11 @@ vrefn refnsrc 0 {vrefn}
 rrefp refpsrc refp 50
 rrefn refnsrc refn 50
 
-* four dc levels a channel inside the middle decision region, in opposite orders
-vid id 0 pwl(0 -0.07 {tstart+tstep} -0.07 {tstart+tstep+0.5n} -0.025 {tstart+2*tstep} -0.025 {tstart+2*tstep+0.5n} 0.025 {tstart+3*tstep} 0.025 {tstart+3*tstep+0.5n} 0.07)
-vqd qd 0 pwl(0 0.07 {tstart+tstep} 0.07 {tstart+tstep+0.5n} 0.025 {tstart+2*tstep} 0.025 {tstart+2*tstep+0.5n} -0.025 {tstart+3*tstep} -0.025 {tstart+3*tstep+0.5n} -0.07)
+* four dc levels a channel, in opposite orders, two clocks each
+* kept 55 mV inside the nominal thresholds, because one mismatch draw moved a threshold by more than 30 mV
+* levels change in the middle of p1, away from every sampling edge
+vid id 0 pwl(0 -0.045 {tlevel} -0.045 {tlevel+0.5n} -0.015 {tlevel+tstep} -0.015 {tlevel+tstep+0.5n} 0.015 {tlevel+2*tstep} 0.015 {tlevel+2*tstep+0.5n} 0.045)
+vqd qd 0 pwl(0 0.045 {tlevel} 0.045 {tlevel+0.5n} 0.015 {tlevel+tstep} 0.015 {tlevel+tstep+0.5n} -0.015 {tlevel+2*tstep} -0.015 {tlevel+2*tstep+0.5n} -0.045)
 eip ips 0 vol='vcm+v(id)/2'
 ein ins 0 vol='vcm-v(id)/2'
 eqp qps 0 vol='vcm+v(qd)/2'
@@ -28,8 +30,11 @@ rin ins vinin 100
 rqp qps vinqp 100
 rqn qns vinqn 100
 
-* clock and power-down, 0.5 ns edges through 50 ohm
-vclk clks 0 pulse(0 {vddd} 0 0.5n 0.5n {tper/2-0.5n} {tper})
+* power-down released at once, clock held low until tclk
+* ngspice finds no operating point for the switched-capacitor stages, so the run starts from zero
+* with the clock stopped while bias, references and vcm settle. The synchroniser and the cmfb
+* preset then run as after a wake-up.
+vclk clks 0 pulse(0 {vddd} {tclk} 0.5n 0.5n {tper/2-0.5n} {tper})
 vpd pds 0 pwl(0 {vddd} {trel} {vddd} {trel+0.5n} 0)
 rclk clks clk 50
 rpd pds pd 50
@@ -37,10 +42,11 @@ rpd pds pd 50
 xdut vinip vinin vinqp vinqn refp refn clk pd o1p o1n p1e p2e avdd dvdd 0 stage1_bench
 
 .control
-save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
+save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd) v(xdut.h1i) v(xdut.l1i) v(xdut.h1q) v(xdut.l1q)
 set wr_singlescale
-tran 50p 0.93u 0 1n uic
+tran 50p 682n 0 1n uic
 linearize
 wrdata gain_match.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
+wrdata gain_match_decisions.dat v(xdut.h1i) v(xdut.l1i) v(xdut.h1q) v(xdut.l1q)
 .endc
 .end
