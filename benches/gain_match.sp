@@ -5,6 +5,7 @@ llapipe gain_match: stage-1 residue gain of each channel from four DC levels
 .include cells/stage2.spice
 .include benches/stage1_bench.spice
 
+* reltol 1e-3 moved single residues by up to 0.4 mV, 3e-4 stays within 0.06 mV of 1e-4
 .option klu reltol=3e-4
 .param tper=40n trel=5n tclk=300n tlevel={tclk+3.25*tper} tstep={2*tper}
 
@@ -32,8 +33,8 @@ rqn qns vinqn 100
 
 * power-down released at once, clock held low until tclk
 * ngspice finds no operating point for the switched-capacitor stages, so the run starts from zero
-* with the clock stopped while bias, references and vcm settle. The synchroniser and the cmfb
-* preset then run as after a wake-up.
+* and bias, references and vcm settle before the first edge. The synchroniser and the cmfb preset
+* then run as after a wake-up.
 vclk clks 0 pulse(0 {vddd} {tclk} 0.5n 0.5n {tper/2-0.5n} {tper})
 vpd pds 0 pwl(0 {vddd} {trel} {vddd} {trel+0.5n} 0)
 rclk clks clk 50

@@ -38,7 +38,7 @@ Every figure is from the schematic with estimated wire loads, at the run named b
 | wakeup, wake_us | at most 2.0 | 0.70 | not measured | not measured | benches/wakeup.sp run by hand at typical; under signoff it stops at its 10 minutes |
 | function_corners, code_errors | 0 | 0 of 34 words | not measured | not measured | as wakeup |
 | stage1_settling, settle_error_mv | at most 6.25 | 6.94 (schematic) | | | benches/settling.sp by hand; the row is set on the extracted layout, which is not drawn yet |
-| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.25 (no mismatch) | | | benches/gain_match.sp by hand; under signoff each mismatch sample stops at its 2 minutes |
+| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.340 worst of 29 draws, mean 0.128 (0.025 without mismatch); draw 27 not measured | | | sim gain_match typical --samples 30; in draw 27 a stage-1 comparator decided -45 mV as low |
 
 The convert run also printed the Q sampling skew (19.3 ns from the output tones' phases) and valid 0.68 us after pd fell.
 
@@ -51,7 +51,7 @@ CPU time of one run of each bench at typical:
 | convert | 45 min | 36.5 min | sim convert typical |
 | wakeup | 12 min | 12.0 min | benches/wakeup.sp by hand, same options |
 | settling | 1 to 3 min | 10.0 min | benches/settling.sp by hand |
-| gain_match | 1 min | 5.7 min | benches/gain_match.sp by hand, one sample without mismatch |
+| gain_match | 1 min | 1.7 min a draw (1.5 to 2.3) | sim gain_match typical --samples 30 -j 2 |
 | sleep | 1 to 3 min | 1.3 min | sim sleep typical |
 | stability, startup | 1 to 3 min | under 0.1 min each | sim stability typical, sim startup typical |
 
