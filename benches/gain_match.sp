@@ -18,10 +18,10 @@ rrefp refpsrc refp 50
 rrefn refnsrc refn 50
 
 * four dc levels a channel, in opposite orders, two clocks each
-* kept 55 mV inside the nominal thresholds, because one mismatch draw moved a threshold by more than 30 mV
+* kept 70 mV inside the nominal thresholds, because one mismatch draw moved a threshold by more than 55 mV
 * levels change in the middle of p1, away from every sampling edge
-vid id 0 pwl(0 -0.045 {tlevel} -0.045 {tlevel+0.5n} -0.015 {tlevel+tstep} -0.015 {tlevel+tstep+0.5n} 0.015 {tlevel+2*tstep} 0.015 {tlevel+2*tstep+0.5n} 0.045)
-vqd qd 0 pwl(0 0.045 {tlevel} 0.045 {tlevel+0.5n} 0.015 {tlevel+tstep} 0.015 {tlevel+tstep+0.5n} -0.015 {tlevel+2*tstep} -0.015 {tlevel+2*tstep+0.5n} -0.045)
+vid id 0 pwl(0 -0.030 {tlevel} -0.030 {tlevel+0.5n} -0.010 {tlevel+tstep} -0.010 {tlevel+tstep+0.5n} 0.010 {tlevel+2*tstep} 0.010 {tlevel+2*tstep+0.5n} 0.030)
+vqd qd 0 pwl(0 0.030 {tlevel} 0.030 {tlevel+0.5n} 0.010 {tlevel+tstep} 0.010 {tlevel+tstep+0.5n} -0.010 {tlevel+2*tstep} -0.010 {tlevel+2*tstep+0.5n} -0.030)
 eip ips 0 vol='vcm+v(id)/2'
 ein ins 0 vol='vcm-v(id)/2'
 eqp qps 0 vol='vcm+v(qd)/2'
