@@ -3,7 +3,7 @@ CONFIG = signoff/llapipe.toml
 CORNER ?= typical
 BENCHES = convert wakeup sleep settling stability startup gain_match
 
-.PHONY: all rtl lint pytest signoff test convert instances $(BENCHES) clean
+.PHONY: all rtl lint pytest signoff test convert instances comparator comparator_offset $(BENCHES) clean
 
 all: rtl
 
@@ -29,6 +29,61 @@ convert: rtl
 
 $(filter-out convert,$(BENCHES)): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# comparator deck, not a listed bench, so its run folders are built here
+KIT_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+KIT_OSDI = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+KIT_GATES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+COMPARATOR_CELLS = cells/comparator.spice cells/phasegen.spice cells/refladder.spice
+COMPARATOR_CORNERS = typical slow_cold fast_hot
+COMPARATOR_SEEDS = 1 2 3 4 5 6 7 8 9 10
+
+# process, passives, temperature and supply of each corner
+typical.corner = tt typ tt 27 1.2
+slow_cold.corner = ss wcs ss -40 1.08
+fast_hot.corner = ff bcs ff 85 1.32
+
+# $(1) corner, $(2) model suffix, $(3) seed
+define comparator_deck
+	set -- $($(1).corner); { \
+	  head -n 1 benches/comparator.sp; \
+	  echo ".lib $(KIT_MODELS)/cornerMOSlv.lib mos_$$1$(2)"; \
+	  echo ".lib $(KIT_MODELS)/cornerMOShv.lib mos_$$1"; \
+	  echo ".lib $(KIT_MODELS)/cornerRES.lib res_$$2$(2)"; \
+	  echo ".lib $(KIT_MODELS)/cornerCAP.lib cap_$$2$(2)"; \
+	  echo ".lib $(KIT_MODELS)/cornerHBT.lib hbt_$$2"; \
+	  echo ".lib $(KIT_MODELS)/cornerDIO.lib dio_$$3"; \
+	  echo ".option seed=$(3) method=gear reltol=1e-4"; \
+	  echo ".temp $$4"; \
+	  echo ".param vdd=$$5 vddd=$$5 vrefp=0.8 vrefn=0.4 vcm=0.6"; \
+	  echo ".include $(KIT_GATES)"; \
+	  for cell in $(COMPARATOR_CELLS); do echo ".include $(CURDIR)/$$cell"; done; \
+	  tail -n +2 benches/comparator.sp; \
+	} > $(@D)/run.sp
+	{ echo 'set num_threads=1'; for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(KIT_OSDI)/$$model.osdi"; done; } > $(@D)/.spiceinit
+	cd $(@D) && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1
+	! grep -q -i -E 'failed|too small|aborted' $(@D)/run.log || { echo "$(@D): the run or one of its measures failed"; exit 1; }
+	grep -E '^[a-z0-9_]+ += ' $(@D)/run.log > $(@D)/figures.new
+	grep -q '^probes_wrong ' $(@D)/figures.new || { echo "$(@D): the deck ended without its figures"; exit 1; }
+	mv $(@D)/figures.new $@
+	grep -E '^(err|decide|probes)' $@
+endef
+
+comparator: $(COMPARATOR_CORNERS:%=build/comparator/%/figures.txt)
+
+build/comparator/%/figures.txt: benches/comparator.sp $(COMPARATOR_CELLS)
+	mkdir -p $(@D)
+	$(call comparator_deck,$*,,1)
+
+# sigma of the zero-tap threshold over the seeds, each phase about its own mean, then pooled
+comparator_offset: $(COMPARATOR_SEEDS:%=build/comparator/mismatch_%/figures.txt)
+	cat $^ | awk '$$1 ~ /^err_zero_[12]_mv$$/ { n[$$1]++; s[$$1] += $$3; q[$$1] += $$3 * $$3 } \
+	  END { for (k in n) { ss += q[k] - s[k] * s[k] / n[k]; dof += n[k] - 1 }; \
+	  printf "offset_sigma_mv = %.2f\n", sqrt(ss / dof) }' | tee build/comparator/offset.txt
+
+build/comparator/mismatch_%/figures.txt: benches/comparator.sp $(COMPARATOR_CELLS)
+	mkdir -p $(@D)
+	$(call comparator_deck,typical,_mismatch,$*)
 
 instances:
 	$(PYTHON) benches/instances.py
