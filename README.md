@@ -76,7 +76,7 @@ The tests, the pytest suite and then the whole sign-off on every configuration i
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above them (stage1_core, stage1, stage2, stage3, flash, llapipe) |
-| benches/ | ngspice decks, their Python post scripts, the convert command, and block decks run by hand (comparator.sp, phases.sp, subdac.sp) |
+| benches/ | ngspice decks, their Python post scripts, the convert command, block decks run by hand (phases.sp, subdac.sp), and comparator.sp, which `make comparator` runs at three corners |
 | rtl/ | the controller |
 | model/ | measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
