@@ -78,7 +78,7 @@ The stage-1 core is drawn by a klayout.db script. `make layout` writes build/lay
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above them (stage1_core, stage1, stage2, stage3, flash, llapipe) |
-| benches/ | ngspice decks, their Python post scripts, the convert command, and block decks run by hand (comparator.sp, phases.sp, subdac.sp) |
+| benches/ | ngspice decks, their Python post scripts, the convert command, block decks run by hand (phases.sp, subdac.sp), and comparator.sp, which `make comparator` runs at three corners |
 | rtl/ | the controller |
 | layout/ | the klayout.db script that draws the stage-1 core, and the one that renders its picture |
 | model/ | measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
