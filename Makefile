@@ -7,7 +7,7 @@ SWEEPS = signoff/sweeps.toml
 CROSSINGS = ff_low_hot ss_fast_passives ff_slow_passives
 BENCHES = convert wakeup sleep settling stability startup gain_match
 
-.PHONY: all rtl lint pytest signoff test convert instances comparator comparator_offset $(BENCHES) layout extract drawn layout-picture crossings supply-ramp clean
+.PHONY: all rtl lint pytest signoff test convert instances comparator comparator_offset $(BENCHES) layout extract drawn layout-picture crossings crossings-settling crossings-stability crossings-wakeup supply-ramp clean
 
 all: rtl
 
@@ -108,17 +108,22 @@ layout-picture: layout
 	$(KLAYOUT) -r layout/picture.py
 
 # outside ci: logs in build/sweeps, results recorded in doc/design_notes.rst
-crossings: rtl layout
+# make -j3 crossings runs the three benches side by side, each over the crossing corners in turn
+crossings: crossings-settling crossings-stability crossings-wakeup
+
+crossings-settling crossings-stability crossings-wakeup: crossings-%: rtl layout
 	mkdir -p build/sweeps
-	for bench in settling stability wakeup; do for corner in $(CROSSINGS); do \
-		signoff sim $(SWEEPS) $$bench --corner $$corner > build/sweeps/$$bench.$$corner.log 2>&1; \
-		tail -n 30 build/sweeps/$$bench.$$corner.log; done; done
+	for corner in $(CROSSINGS); do \
+		signoff sim $(SWEEPS) $* --corner $$corner > build/sweeps/$*.$$corner.log 2>&1; \
+		grep -h -E '^[a-z0-9_]+ = ' build/signoff/sweeps.sim.$*/spec/$*/$$corner/run.log > build/sweeps/$*.$$corner.figures; \
+		echo "$* $$corner"; grep -E '^(row|settle|top|pm|cm_pm|wake|code|margin|ota)' build/sweeps/$*.$$corner.figures; done
 
 supply-ramp: rtl
 	mkdir -p build/sweeps
 	for corner in typical slow_cold fast_hot; do \
 		signoff sim $(SWEEPS) supply_ramp --corner $$corner > build/sweeps/supply_ramp.$$corner.log 2>&1; \
-		tail -n 12 build/sweeps/supply_ramp.$$corner.log; done
+		grep -h -E '^[a-z0-9_]+ = ' build/signoff/sweeps.sim.supply_ramp/spec/supply_ramp/$$corner/run.log > build/sweeps/supply_ramp.$$corner.figures; \
+		echo "supply_ramp $$corner"; cat build/sweeps/supply_ramp.$$corner.figures; done
 
 clean:
 	rm -rf build

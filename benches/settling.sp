@@ -18,8 +18,9 @@ rrefp refpsrc refp 50
 rrefn refnsrc refn 50
 
 * differential inputs: each channel at an extreme, the other at the opposite one, then over-range on the other
-vid id 0 pwl(0 {vx} {tstart+tstep} {vx} {tstart+tstep+0.5n} {-vx} {tstart+2*tstep} {-vx} {tstart+2*tstep+0.5n} {vx} {tstart+3*tstep} {vx} {tstart+3*tstep+0.5n} {-vo})
-vqd qd 0 pwl(0 {-vx} {tstart+tstep} {-vx} {tstart+tstep+0.5n} {vx} {tstart+2*tstep} {vx} {tstart+2*tstep+0.5n} {-vo} {tstart+3*tstep} {-vo} {tstart+3*tstep+0.5n} {vx})
+* levels change in the middle of p1, away from both sampling edges
+vid id 0 pwl(0 {vx} {tstart+tstep+tper/4} {vx} {tstart+tstep+tper/4+0.5n} {-vx} {tstart+2*tstep+tper/4} {-vx} {tstart+2*tstep+tper/4+0.5n} {vx} {tstart+3*tstep+tper/4} {vx} {tstart+3*tstep+tper/4+0.5n} {-vo})
+vqd qd 0 pwl(0 {-vx} {tstart+tstep+tper/4} {-vx} {tstart+tstep+tper/4+0.5n} {vx} {tstart+2*tstep+tper/4} {vx} {tstart+2*tstep+tper/4+0.5n} {-vo} {tstart+3*tstep+tper/4} {-vo} {tstart+3*tstep+tper/4+0.5n} {vx})
 eip ips 0 vol='vcm+v(id)/2'
 ein ins 0 vol='vcm-v(id)/2'
 eqp qps 0 vol='vcm+v(qd)/2'

@@ -100,7 +100,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
    * - 18
      - The whole circuit ran at about 3 CPU-seconds per ns of circuit time, so convert needed over 5 hours.
      - blocks every whole-circuit row
-     - xtrtol=7, reltol=1e-3 and KLU in the whole-circuit decks, a 1 ns maximum step, one driver a phase net, one gate a select net, and mdac and ota units as one instance with a size parameter. The circuit has 1952 MOS instances, above the 1500 that the plan assumes (doc/design_notes.rst, comparator).
+     - xtrtol=7, reltol=1e-3 and KLU in the whole-circuit decks, a 1 ns maximum step, one driver a phase net, one gate a select net, and mdac and ota units as one instance with a size parameter. The circuit has 1948 MOS instances, above the 1500 that the plan assumes (doc/design_notes.rst, comparator).
      - The README lists the CPU time of one run of each bench.
    * - 19
      - wakeup and convert released pd 40 to 100 ns after a start from zero node voltages, and the CMFB preset fired before the bias had settled.

@@ -42,7 +42,7 @@ Every figure is from the schematic with estimated wire loads, at the run named b
 
 The convert run also printed the Q sampling skew (19.3 ns from the output tones' phases) and valid 0.68 us after pd fell.
 
-The whole circuit has 1952 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
+The whole circuit has 1948 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
 
 CPU time of one run of each bench at typical:
 
