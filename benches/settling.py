@@ -9,7 +9,7 @@ import residue
 from model import measure
 
 TSTART, TSTEP = 600e-9, 160e-9
-SLOW_TSTART, SLOW_TSTEP = 1200e-9, 400e-9
+SLOW_TSTART, SLOW_TSTEP = 1200e-9, 600e-9
 
 
 def top_plate_mv(wave, vddd):

@@ -18,9 +18,8 @@ rrefp refpsrc refp 50
 rrefn refnsrc refn 50
 
 * differential inputs: each channel at an extreme, the other at the opposite one, then over-range on the other
-* levels change in the middle of p1, away from both sampling edges
-vid id 0 pwl(0 {vx} {tstart+tstep+tper/4} {vx} {tstart+tstep+tper/4+0.5n} {-vx} {tstart+2*tstep+tper/4} {-vx} {tstart+2*tstep+tper/4+0.5n} {vx} {tstart+3*tstep+tper/4} {vx} {tstart+3*tstep+tper/4+0.5n} {-vo})
-vqd qd 0 pwl(0 {-vx} {tstart+tstep+tper/4} {-vx} {tstart+tstep+tper/4+0.5n} {vx} {tstart+2*tstep+tper/4} {vx} {tstart+2*tstep+tper/4+0.5n} {-vo} {tstart+3*tstep+tper/4} {-vo} {tstart+3*tstep+tper/4+0.5n} {vx})
+vid id 0 pwl(0 {vx} {tstart+tstep} {vx} {tstart+tstep+0.5n} {-vx} {tstart+2*tstep} {-vx} {tstart+2*tstep+0.5n} {vx} {tstart+3*tstep} {vx} {tstart+3*tstep+0.5n} {-vo})
+vqd qd 0 pwl(0 {-vx} {tstart+tstep} {-vx} {tstart+tstep+0.5n} {vx} {tstart+2*tstep} {vx} {tstart+2*tstep+0.5n} {-vo} {tstart+3*tstep} {-vo} {tstart+3*tstep+0.5n} {vx})
 eip ips 0 vol='vcm+v(id)/2'
 ein ins 0 vol='vcm-v(id)/2'
 eqp qps 0 vol='vcm+v(qd)/2'
@@ -47,10 +46,10 @@ linearize
 wrdata settling_fast.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd) v(xdut.vcmi) v(xdut.xs1.xcore.xmi_tsp) v(xdut.xs1.xcore.xmi_tsn)
 reset
 alterparam tper=200n
-alterparam tstep=400n
+alterparam tstep=600n
 alterparam tstart=1200n
 reset
-tran 100p 2.05u 0 1n uic
+tran 100p 2.45u 0 1n uic
 linearize
 wrdata settling_slow.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 .endc

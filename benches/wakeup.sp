@@ -8,9 +8,8 @@ llapipe wakeup: release of pd with slow distinct signals on I and Q
 .include cells/llapipe.spice
 .include benches/controller.spice
 
-* whole-circuit tolerance; trtol stays at the 1 that the xspice devices set, because with
-* xtrtol=7 the fast_hot runs stopped with timestep too small just after a clock edge
-.option reltol=1e-3 klu
+* trtol back to 7 beside the xspice devices, and the whole-circuit tolerance
+.option xtrtol=7 reltol=1e-3 klu
 .param tper=40n trel=300n
 
 * supplies and references

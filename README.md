@@ -25,39 +25,40 @@ llapipe is a dual-channel 5-bit pipelined ADC hard macro for the I/Q baseband of
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, at the run named beside it. `signoff sim signoff/llapipe.toml BENCH --corner CORNER` is written sim BENCH CORNER. The rows that are not met are on signoff/pending.
+Every figure is from the schematic with estimated wire loads, with the stage-1 core (its OTA, CMFB and both channels' MDACs) as extracted from its layout, at the run named beside it. `signoff sim signoff/llapipe.toml BENCH --corner CORNER` is written sim BENCH CORNER. A deck run by hand is the committed deck with the same corner header and cells, and the extracted stage-1 core. The rows that are not met are on signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| function_typical, sndr_db | at least 28 | 29.82 (I), 30.06 (Q) | | | sim convert typical, 128 words, coherent FFT |
-| active_power, power_mw | at most 2.0 | 1.203 | | | sim convert typical (avdd 0.922, dvdd 0.281, references 0.005 apart) |
-| ota_stability, pm_deg | at least 60 | 84.4 | 84.5 | 82.5 | sim stability at each corner |
-| cmfb_stability, cm_pm_deg | at least 45 | 70.1 | 83.0 | 76.3 | sim stability at each corner |
-| bias_startup, start_us | at most 1.0 | 0.217 | 0.346 | 0.159 | sim startup at each corner |
-| sleep_current, idd_ua | at most 3.0 | 0.075 | 0.004 | 2.36 | sim sleep at each corner |
-| wakeup, wake_us | at most 2.0 | 0.70 | not measured | not measured | benches/wakeup.sp run by hand at typical; under signoff it stops at its 10 minutes |
-| function_corners, code_errors | 0 | 0 of 34 words | not measured | not measured | as wakeup |
-| stage1_settling, settle_error_mv | at most 6.25 | 6.94 (schematic) | | | benches/settling.sp by hand; the row is set on the extracted layout, which is not drawn yet |
-| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.340 worst of 29 draws, mean 0.128 (0.025 without mismatch); draw 27 not measured | | | sim gain_match typical --samples 30; in draw 27 a stage-1 comparator decided -45 mV as low |
+| function_typical, sndr_db | at least 28 | 30.82 (I), 30.22 (Q) | | | sim convert typical, 128 words, coherent FFT |
+| active_power, power_mw | at most 2.0 | 1.247 | | | sim convert typical (avdd 0.933, dvdd 0.314, references 0.005 apart) |
+| ota_stability, pm_deg | at least 60 | 82.9 | 76.5 | 82.7 | sim stability at each corner |
+| cmfb_stability, cm_pm_deg | at least 45 | 71.1 | 79.1 | 77.6 | sim stability at each corner |
+| bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | sim startup at each corner |
+| sleep_current, idd_ua | at most 3.0 | 0.076 | 0.003 | 2.49 | sim sleep at each corner |
+| wakeup, wake_us | at most 2.0 | 0.783 | 1.063 | not measured | wakeup deck by hand; at fast_hot every run stopped with timestep too small (doc/design_notes.rst) |
+| wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.783 | 1.063 | not measured | as wakeup |
+| function_corners, code_errors | 0 | 0 of 33 words | 0 of 26 words | not measured | as wakeup, each channel read from the word registered with valid's edge |
+| stage1_settling, settle_error_mv | at most 6.25 | 0.31 | 5.29 | SETTLE_FAST | settling deck by hand (extracted core) |
+| channel_gain_match, gain_mismatch_pct | at most 1.0 | GAIN_MATCH | | | sim gain_match typical --samples 30 -j 2 |
 
-The convert run also printed the Q sampling skew (19.3 ns from the output tones' phases) and valid 0.68 us after pd fell.
+The convert run also printed the Q sampling skew (19.9 ns from the output tones' phases) and valid 0.68 us after pd fell. The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at slow_cold, 3 at typical) and the OTA output common modes at valid (0.658, 0.669 and 0.654 V at slow_cold, 0.620, 0.614 and 0.604 V at typical). The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled: 0.03 mV at typical and 0.32 mV at slow_cold. The startup runs printed the supply detectors' trip points, 1.005 to 1.036 V (doc/design_notes.rst).
 
 The whole circuit has 1948 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
 
-CPU time of one run of each bench at typical:
+CPU time of one run of each bench, on a machine shared with other runs:
 
 | Bench | Plan | Measured | Run |
 |---|---|---|---|
-| convert | 45 min | 36.5 min | sim convert typical |
-| wakeup | 12 min | 12.0 min | benches/wakeup.sp by hand, same options |
-| settling | 1 to 3 min | 10.0 min | benches/settling.sp by hand |
+| convert | 45 min | about 47 min | sim convert typical |
+| wakeup | 12 min | 28 to 30 min with trtol at 1, 12 to 16 min with xtrtol=7 | wakeup deck by hand at typical and slow_cold |
+| settling | 1 to 3 min | 12 to 15 min | settling deck by hand at each corner |
 | gain_match | 1 min | 1.7 min a draw (1.5 to 2.3) | sim gain_match typical --samples 30 -j 2 |
-| sleep | 1 to 3 min | 1.3 min | sim sleep typical |
-| stability, startup | 1 to 3 min | under 0.1 min each | sim stability typical, sim startup typical |
+| sleep | 1 to 3 min | 1.7 min | sim sleep typical |
+| stability, startup | 1 to 3 min | under 0.5 min each | sim stability typical, sim startup typical |
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus bridge (ivlng.so), Icarus Verilog, Yosys with read_slang, Python 3 with NumPy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. signoff judges every figure against the specification's limits, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus bridge (ivlng.so), Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Python 3 with NumPy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. signoff judges every figure against the specification's limits, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## Use
 
@@ -65,13 +66,15 @@ The main job, the convert bench at the typical corner, prints SNDR of both chann
 
     make convert
 
-The tests, the pytest suite and then the whole sign-off on every configuration in signoff/:
+The tests, the pytest suite and then the sign-off of the stage-1 core (signoff/stage1_core.toml) and of the whole macro (signoff/llapipe.toml):
 
     bash .ci/run
 
-`.ci/run` makes a Python environment in build/venv and then runs `make test`.
+`.ci/run` makes a Python environment in build/venv and then runs `make test`, which draws the stage-1 core first.
 
 The stage-1 core is drawn by a klayout.db script. `make layout` writes build/layout/stage1_core.gds, `make drawn` runs its DRC, LVS and extraction through signoff/stage1_core.toml, and `make extract` writes the extracted netlist to build/extracted/stage1_core.spice. `make layout-picture` renews doc/stage1_core_layout.png. `make BENCH CORNER=slow_cold` runs one bench at one corner, and `make instances` counts the MOS instances of the whole circuit and of each block.
+
+Runs outside CI use signoff/sweeps.toml, which holds the three corners and the crossings of the plan: ff transistors at 1.08 V and 85 C (ff_low_hot), and each transistor extreme with the opposite passive corner (ss_fast_passives, ff_slow_passives). `make -j3 crossings` runs settling, stability and wakeup at the crossings, and `make supply-ramp` runs the 10 us supply ramp with pd low at the three corners. Their logs and figures go to build/sweeps, and their results are recorded in doc/design_notes.rst.
 
 ## Layout of the sources
 
@@ -82,6 +85,6 @@ The stage-1 core is drawn by a klayout.db script. `make layout` writes build/lay
 | rtl/ | the controller |
 | layout/ | the klayout.db script that draws the stage-1 core, and the one that renders its picture |
 | model/ | measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, the drawn stage-1 core, and the sweeps outside CI), the locked limits and the pending list |
 | tests/ | pytest suite, with its decks in tests/cases |
 | doc/ | design review, design notes, picture of the stage-1 core layout |
