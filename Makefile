@@ -115,15 +115,13 @@ crossings-settling crossings-stability crossings-wakeup: crossings-%: rtl layout
 	mkdir -p build/sweeps
 	for corner in $(CROSSINGS); do \
 		signoff sim $(SWEEPS) $* --corner $$corner > build/sweeps/$*.$$corner.log 2>&1; \
-		grep -h -E '^[a-z0-9_]+ = ' build/signoff/sweeps.sim.$*/spec/$*/$$corner/run.log > build/sweeps/$*.$$corner.figures; \
-		echo "$* $$corner"; grep -E '^(row|settle|top|pm|cm_pm|wake|code|margin|ota)' build/sweeps/$*.$$corner.figures; done
+		grep -E "^$* $$corner: " build/sweeps/$*.$$corner.log | tee build/sweeps/$*.$$corner.figures; done
 
 supply-ramp: rtl
 	mkdir -p build/sweeps
 	for corner in typical slow_cold fast_hot; do \
 		signoff sim $(SWEEPS) supply_ramp --corner $$corner > build/sweeps/supply_ramp.$$corner.log 2>&1; \
-		grep -h -E '^[a-z0-9_]+ = ' build/signoff/sweeps.sim.supply_ramp/spec/supply_ramp/$$corner/run.log > build/sweeps/supply_ramp.$$corner.figures; \
-		echo "supply_ramp $$corner"; cat build/sweeps/supply_ramp.$$corner.figures; done
+		grep -E "^supply_ramp $$corner: " build/sweeps/supply_ramp.$$corner.log | tee build/sweeps/supply_ramp.$$corner.figures; done
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ llapipe gain_match: stage-1 residue gain of each channel from four DC levels
 
 * reltol 1e-3 moved single residues by up to 0.4 mV, 3e-4 stays within 0.06 mV of 1e-4
 .option klu reltol=3e-4
-.param tper=40n trel=5n tclk=300n tlevel={tclk+3.25*tper} tstep={2*tper}
+.param tper=40n trel=50n tclk=300n tlevel={tclk+10.25*tper} tstep={2*tper}
 
 * supplies and references
 vavdd avdd 0 {vdd}
@@ -31,7 +31,8 @@ rin ins vinin 100
 rqp qps vinqp 100
 rqn qns vinqn 100
 
-* power-down released at once, clock held low until tclk
+* power-down released at 50 ns, clock held low until tclk
+* a release at 5 ns, while the supplies still charge every node from zero, stopped three mismatch draws with timestep too small
 * ngspice finds no operating point for the switched-capacitor stages, so the run starts from zero
 * and bias, references and vcm settle before the first edge. The synchroniser and the cmfb preset
 * then run as after a wake-up.
@@ -45,7 +46,7 @@ xdut vinip vinin vinqp vinqn refp refn clk pd o1p o1n p1e p2e avdd dvdd 0 stage1
 .control
 save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd) v(xdut.h1i) v(xdut.l1i) v(xdut.h1q) v(xdut.l1q)
 set wr_singlescale
-tran 50p 682n 0 1n uic
+tran 50p 962n 0 1n uic
 linearize
 wrdata gain_match.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 wrdata gain_match_decisions.dat v(xdut.h1i) v(xdut.l1i) v(xdut.h1q) v(xdut.l1q)

@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
    * - 16
      - At slow_cold the comparator's connect switches share the held sample into the preamplifier gate more slowly than the strobe follows the connect phase, so the threshold moves.
      - can block function_corners and SNDR at slow_cold
-     - TO BE FILLED
-     - TO BE FILLED
+     - Shown partly wrong by the run. At slow_cold the ±100 mV and zero thresholds are within 0.5 mV, and only the flash's ±200 mV thresholds are 21 to 25 mV wide, about 3 mV or 0.12 LSB referred to the input. fast_hot is 13 to 23 mV wide there as well, so the error is a threshold gain set by the charge sharing onto the gate node rather than the strobe. Two wider connect switches moved slow_cold toward the taps and fast_hot away from them, so neither was kept (doc/design_notes.rst, comparator thresholds at the slow corner). Not fixed.
+     - benches/comparator.sp on the real phase generator and strobe path, with a successive-approximation search of each threshold, at every corner (make comparator).
    * - 17
      - wakeup.py read its first word one period after valid rose, so the word registered with valid's own edge was never checked.
      - hides a data-valid violation
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - wakeup and convert released pd 40 to 100 ns after a start from zero node voltages, and the CMFB preset fired before the bias had settled.
      - can hide a wake-up failure
      - The phases start once bias_ok has risen, and the CMFB preset spans the whole start, from the release of pd to the end of the first phase period, so every vcmfb follows vbp (doc/design_notes.rst, CMFB preset against a settled bias). The wakeup deck starts from the sleep state: pd is held for 300 ns with vcm and the ladder taps at refp and each CMFB's control capacitors and vcmfb at avdd.
-     - wakeup at every corner prints each OTA's output common mode at valid (0.606, 0.622 and 0.614 V at slow_cold) and margin_clocks, the clocks between the first word of the all-correct tail and the first valid word. The wake count is 8, the slow_cold margin of 6 plus two clocks less than the 12 it was.
+     - wakeup at every corner prints each OTA's output common mode at valid and margin_clocks, the clocks between the first word of the all-correct tail and the first valid word. With a count of 12 the slow_cold run gave a margin of 6 clocks, so the count is now 8, and the slow_cold run with 8 gave a margin of 2, 0 code errors and common modes of 0.658, 0.669 and 0.654 V at valid (wakeup deck by hand). fast_hot stops before its end (doc/design_notes.rst, wake-up transient at fast_hot).
    * - 20
      - In power-down every ladder tap rises to refp, and each comparator's threshold pair conducts into its tail.
      - degrades sleep_current margin

@@ -35,11 +35,11 @@ Every figure is from the schematic with estimated wire loads, with the stage-1 c
 | cmfb_stability, cm_pm_deg | at least 45 | 71.1 | 79.1 | 77.6 | sim stability at each corner |
 | bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | sim startup at each corner |
 | sleep_current, idd_ua | at most 3.0 | 0.076 | 0.003 | 2.49 | sim sleep at each corner |
-| wakeup, wake_us | at most 2.0 | 0.783 | 1.063 | not measured | wakeup deck by hand; at fast_hot every run stopped with timestep too small (doc/design_notes.rst) |
+| wakeup, wake_us | at most 2.0 | 0.783 | 1.063 | not measured | wakeup deck by hand, with trtol left at 1 in place of the deck's xtrtol=7; at fast_hot every run stopped with timestep too small (doc/design_notes.rst) |
 | wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.783 | 1.063 | not measured | as wakeup |
 | function_corners, code_errors | 0 | 0 of 33 words | 0 of 26 words | not measured | as wakeup, each channel read from the word registered with valid's edge |
-| stage1_settling, settle_error_mv | at most 6.25 | 0.31 | 5.29 | SETTLE_FAST | settling deck by hand (extracted core) |
-| channel_gain_match, gain_mismatch_pct | at most 1.0 | GAIN_MATCH | | | sim gain_match typical --samples 30 -j 2 |
+| stage1_settling, settle_error_mv | at most 6.25 | 0.31 | 5.29 | 1.91 | settling deck by hand (extracted core); overrange_error_mv 27.0, 14.8 and 39.0 |
+| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.467 worst of 30 draws, 0.188 to 0.467, mean 0.325, sigma 0.088 (0.288 without mismatch) | | | sim gain_match typical -j 8 with pd released at 5 ns, where 3 draws stopped with timestep too small at the release; those 3 rerun by hand with the deck's present release at 50 ns |
 
 The convert run also printed the Q sampling skew (19.9 ns from the output tones' phases) and valid 0.68 us after pd fell. The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at slow_cold, 3 at typical) and the OTA output common modes at valid (0.658, 0.669 and 0.654 V at slow_cold, 0.620, 0.614 and 0.604 V at typical). The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled: 0.03 mV at typical and 0.32 mV at slow_cold. The startup runs printed the supply detectors' trip points, 1.005 to 1.036 V (doc/design_notes.rst).
 
@@ -50,9 +50,9 @@ CPU time of one run of each bench, on a machine shared with other runs:
 | Bench | Plan | Measured | Run |
 |---|---|---|---|
 | convert | 45 min | about 47 min | sim convert typical |
-| wakeup | 12 min | 28 to 30 min with trtol at 1, 12 to 16 min with xtrtol=7 | wakeup deck by hand at typical and slow_cold |
+| wakeup | 12 min | 28 to 30 min with trtol at 1, 12 to 16 min with xtrtol=7 | wakeup deck by hand at typical and slow_cold, both settings |
 | settling | 1 to 3 min | 12 to 15 min | settling deck by hand at each corner |
-| gain_match | 1 min | 1.7 min a draw (1.5 to 2.3) | sim gain_match typical --samples 30 -j 2 |
+| gain_match | 1 min | 4.1 min | gain_match deck by hand, one run without mismatch |
 | sleep | 1 to 3 min | 1.7 min | sim sleep typical |
 | stability, startup | 1 to 3 min | under 0.5 min each | sim stability typical, sim startup typical |
 
