@@ -1,7 +1,6 @@
 """gain_match: stage-1 residue gain of each channel from four DC levels, and their mismatch."""
 
 import os
-import pathlib
 import sys
 
 import numpy as np
@@ -10,18 +9,7 @@ import residue
 from model import measure
 
 LEVELS = 4
-DECISIONS = {"i": (1, 2), "q": (3, 4)}
-
-
-def decisions(name):
-    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        sys.exit(f"{path}: unreadable ({error})")
-    if data.ndim != 2 or data.shape[1] != 5:
-        sys.exit(f"{path}: expected 5 columns, got shape {np.shape(data)}")
-    return data
+DECISIONS = {"i": ("h1i", "l1i"), "q": ("h1q", "l1q")}
 
 
 def settled(wave, held, vddd):
@@ -53,7 +41,7 @@ def settled(wave, held, vddd):
         if len(levels) != LEVELS:
             raise measure.RecordError(f"channel {ch}: {len(levels)} levels read, expected {LEVELS}")
         for level, (end, _) in levels.items():
-            if max(np.interp(end - 50e-12, held[:, 0], held[:, k]) for k in DECISIONS[ch]) > vddd / 2:
+            if max(np.interp(end - 50e-12, held["t"], held[name]) for name in DECISIONS[ch]) > vddd / 2:
                 raise measure.RecordError(f"channel {ch}: {level * 1e3:.1f} mV is outside the middle decision region")
         found[ch] = {level: value for level, (_, value) in levels.items()}
     return found
@@ -61,7 +49,8 @@ def settled(wave, held, vddd):
 
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    found = settled(residue.load("gain_match.dat"), decisions("gain_match_decisions.dat"), vddd)
+    held = residue.load("gain_match_decisions.dat", ["h1i", "l1i", "h1q", "l1q"])
+    found = settled(residue.load("gain_match.dat"), held, vddd)
     gains = {ch: measure.gain(list(found[ch]), list(found[ch].values())) for ch in "iq"}
     print(f"gain_mismatch_pct = {measure.gain_mismatch_pct(gains['i'], gains['q']):.5f}")
     print(f"gain_i = {gains['i']:.5f}")
