@@ -47,7 +47,7 @@ xdut vinip vinin vinqp vinqn refp refn clk pd h1i l1i h2i l2i h3i l3i f0i f1i f2
 .ic v(xdut.xs3.xcmfb.actl)={vdd} v(xdut.xs3.xcmfb.bctl)={vdd} v(xdut.xs3.vcmfb)={vdd}
 
 * controller, bridged with explicit delays
-* its outputs move 2 ns after the clock edge: an output event on the phase edges stopped fast_hot runs with timestep too small
+* its outputs move 2 ns after the clock edge, clear of the phase edges
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=500p t_fall=500p)
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
