@@ -125,3 +125,8 @@ supply-ramp: rtl
 
 clean:
 	rm -rf build
+
+# controller through the stock OpenROAD flow, work folders in build/flow
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow

@@ -58,7 +58,7 @@ CPU time of one run of each bench, on a machine shared with other runs:
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus bridge (ivlng.so), Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Python 3 with NumPy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. signoff judges every figure against the specification's limits, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus bridge (ivlng.so), Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Python 3 with NumPy and pytest, the IHP SG13G2 kit under $PDK_ROOT, OpenROAD and OpenSTA with OpenROAD-flow-scripts under $FLOW_HOME, and `signoff`, the sign-off command of this machine. signoff judges every figure against the specification's limits, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## Use
 
@@ -88,3 +88,4 @@ Runs outside CI use signoff/sweeps.toml, which holds the three corners and the c
 | signoff/ | the sign-off configurations (the macro, the drawn stage-1 core, and the sweeps outside CI), the locked limits and the pending list |
 | tests/ | pytest suite, with its decks in tests/cases |
 | doc/ | design review, design notes, picture of the stage-1 core layout |
+| flow/ | the controller's OpenROAD-flow-scripts configuration, SDC and run script, described in doc/flow.rst |
