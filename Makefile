@@ -125,3 +125,7 @@ supply-ramp: rtl
 
 clean:
 	rm -rf build
+
+.PHONY: controller
+controller:
+	signoff sim $(CONFIG) controller
