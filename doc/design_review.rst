@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - With pd as the only reset, power-up with pd low leaves count and valid random, and Icarus reads the alignment registers as unknown.
      - blocks the data-valid invariant
      - Every register clears asynchronously on pd or a low bias_ok, released through two flops on the gated clock. bias_ok comes from a detector on a mirrored bias branch.
-     - The Icarus reset test and the power-up run with ramped supplies belong to the controller's bench, which is not built yet (pending).
+     - The Icarus reset test of the controller bench counts unknown outputs after a power-up with pd high and one with pd low and bias_ok low (doc/controller.rst). make supply-ramp runs the power-up with ramped supplies (doc/design_notes.rst).
    * - 3
      - After sleep the CMFB capacitors hold rail voltages, and each refresh removes only part of the error, so the output common mode is still off when valid rises.
      - blocks function_corners

@@ -40,6 +40,8 @@ Every figure is from the schematic with estimated wire loads, with the stage-1 c
 | function_corners, code_errors | 0 | 0 of 33 words | 0 of 26 words | not measured | as wakeup, each channel read from the word registered with valid's edge |
 | stage1_settling, settle_error_mv | at most 6.25 | 0.31 | 5.29 | 1.91 | settling deck by hand (extracted core); overrange_error_mv 27.0, 14.8 and 39.0 |
 | channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.563 worst of 30 draws (0.288 without mismatch) | | | worst draw from `signoff run signoff/llapipe.toml` in .ci/run on a clean clone of dee38eb; an earlier run with pd released at 5 ns gave 0.188 to 0.467, mean 0.325 and sigma 0.088 (doc/design_notes.rst) |
+| controller_bench, failures | 0 | 0 | | | sim controller typical, 640 vectors from the model (doc/controller.rst) |
+| controller_reset, unknown_outputs | 0 | 0 | | | sim controller typical, 996 output reads |
 
 The convert run also printed the Q sampling skew (19.9 ns from the output tones' phases) and valid 0.68 us after pd fell. The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at slow_cold, 3 at typical) and the OTA output common modes at valid (0.658, 0.669 and 0.654 V at slow_cold, 0.620, 0.614 and 0.604 V at typical). The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled: 0.03 mV at typical and 0.32 mV at slow_cold. The startup runs printed the supply detectors' trip points, 1.005 to 1.036 V (doc/design_notes.rst).
 
