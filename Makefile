@@ -130,3 +130,7 @@ clean:
 .PHONY: flow
 flow:
 	signoff sim $(CONFIG) flow
+
+.PHONY: controller
+controller:
+	signoff sim $(CONFIG) controller
