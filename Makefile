@@ -134,3 +134,20 @@ flow:
 .PHONY: controller
 controller:
 	signoff sim $(CONFIG) controller
+
+# starting points of the model's stage deck: each corner's operating point without mismatch
+.PHONY: model-guesses
+model-guesses: layout
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/guesses/$$corner > build/guesses.$$corner.log 2>&1 || exit 1; done
+	PYTHONPATH=. $(PYTHON) benches/error_model.py guesses build/guesses typical slow_cold fast_hot
+
+# datasheet plots from the convert and wakeup runs at typical and the model's 200 draws at fast_hot
+# needs matplotlib (requirements-plots.txt), which ci does not install
+PLOT_RUNS = build/plots
+.PHONY: plots
+plots: rtl layout
+	signoff sim $(CONFIG) convert --corner typical --out $(PLOT_RUNS)/convert > $(PLOT_RUNS).convert.log 2>&1
+	signoff sim $(CONFIG) wakeup --corner typical --out $(PLOT_RUNS)/wakeup > $(PLOT_RUNS).wakeup.log 2>&1
+	signoff sim $(CONFIG) model --corner fast_hot --samples 200 --out $(PLOT_RUNS)/model > $(PLOT_RUNS).model.log 2>&1
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)/convert/spec/convert/typical $(PLOT_RUNS)/wakeup/spec/wakeup/typical $(PLOT_RUNS)/model/spec/model fast_hot

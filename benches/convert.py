@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+import error_model
 import run
 from model import measure
 
@@ -56,9 +57,14 @@ def main():
     print(f"power_ref_mw = {reference * 1e3:.4f}")
     print(f"valid_us = {(ready - 40e-9) * 1e6:.4f}")
 
+    # the error model at the same corner and draw, for model_agreement
+    _, model = error_model.simulate(env, prefix="model_")
+    print(f"model_sndr_db = {min(model.values()):.3f}")
+    print(f"sndr_gap_db = {abs(min(model.values()) - worst):.3f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.RecordError as error:
+    except (measure.RecordError, error_model.blocks.RecordError, error_model.pipeline.ParameterError) as error:
         sys.exit(f"convert: {error}")

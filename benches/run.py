@@ -19,14 +19,21 @@ def environment():
         sys.exit(f"not run by signoff: {missing} is not set")
 
 
-def simulate(deck_name, env, controller=True):
+def simulate(deck_name, env, controller=True, folder=None, control=None, check=True):
+    """Run a deck; control, when given, stands in for its .control block."""
     run = pathlib.Path(env["dir"])
+    if folder:
+        run = run / folder
+        run.mkdir(exist_ok=True)
     if controller and not (ROOT / "build/rtl/controller").exists():
         sys.exit("build/rtl/controller is missing: run make rtl first")
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
     (run / ".spiceinit").write_text("\n".join(init) + "\n")
     body = (ROOT / "benches" / deck_name).read_text().replace("$ROOT", str(ROOT)).replace("$RUNDIR", str(run))
+    if control is not None:
+        start, end = body.index(".control"), body.index(".endc")
+        body = body[:start] + ".control\n" + control.strip() + "\n" + body[end:]
     title, rest = body.split("\n", 1)
     # the levels above the leaf cells use sg13g2 gates that the leaf netlist may lack
     cells = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -36,6 +43,8 @@ def simulate(deck_name, env, controller=True):
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=out, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
+    if not check:
+        return run
     if status != 0 or "error" in text.lower().replace("reltol", ""):
         bad = [line for line in text.splitlines() if "error" in line.lower()][:5]
         sys.exit(f"ngspice failed ({status}): " + " | ".join(bad))

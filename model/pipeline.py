@@ -62,7 +62,7 @@ def validate(params):
         raise ParameterError(f"stages: need {STAGES}")
     for k, stage in enumerate(stages, 1):
         name = f"stages[{k}]"
-        low, high = (_number(v, f"{name}.thresholds", -vref / 2, vref / 2)
+        low, high = (_number(v, f"{name}.thresholds", -2 * vref, 2 * vref)
                      for v in _field(stage, "thresholds", name))
         if low >= high:
             raise ParameterError(f"{name}.thresholds: low {low:g} not below high {high:g}")
@@ -80,9 +80,9 @@ def validate(params):
             cell = _field(channels, channel, name)
             where = f"{name}.{channel}"
             cs = _number(_field(cell, "cs_over_cf", where), f"{where}.cs_over_cf", 0.5, 2)
-            _number(_field(cell, "ctot_over_cf", where), f"{where}.ctot_over_cf", 1 + cs, 5)
+            _number(_field(cell, "ctot_over_cf", where), f"{where}.ctot_over_cf", 1 + cs, 10)
             _number(_field(cell, "c_sample_f", where), f"{where}.c_sample_f", 1e-15, 1e-11)
-    thresholds = [_number(v, "flash.thresholds", -vref, vref)
+    thresholds = [_number(v, "flash.thresholds", -2 * vref, 2 * vref)
                   for v in _field(_field(params, "flash", "params"), "thresholds", "flash")]
     if len(thresholds) != 3 or np.any(np.diff(thresholds) <= 0):
         raise ParameterError("flash.thresholds: need three rising thresholds")
@@ -109,6 +109,12 @@ def residue(stage, channel, vin, decision, vref):
     if np.any(np.diff(charge) <= 0):
         raise ParameterError("ota_vx: the charge equation has no single solution")
     return np.interp((1 + cs) * vin - cs * decision * vref, charge, vout)
+
+
+def stage_gain(stage, channel, step=0.05):
+    """Small-signal residue gain about mid-scale, finite amplifier gain included."""
+    vout = residue(stage, channel, np.array([-step, step]), 0, 0.0)
+    return float((vout[1] - vout[0]) / (2 * step))
 
 
 def convert_channel(params, channel, vin, rng=None):
@@ -141,10 +147,11 @@ def test_inputs(n=128, cycles=13, dbfs=-1.0, vref=0.4):
     return amplitude * np.sin(phase), amplitude * np.cos(phase)
 
 
-def sndr_db(params, seed=None, n=128, cycles=13):
-    """SNDR of each channel for the test sine; noise is drawn only when a seed is given."""
+def sndr_db(params, seed=None, full_scale=0.4, n=128, cycles=13):
+    """SNDR of each channel for the test sine, its amplitude set from the nominal reference as in the
+    transistor bench; noise is drawn only when a seed is given."""
     validate(params)
     rng = None if seed is None else np.random.default_rng(seed)
-    vin = dict(zip(CHANNELS, test_inputs(n, cycles, vref=params["vref"])))
+    vin = dict(zip(CHANNELS, test_inputs(n, cycles, vref=full_scale)))
     return {channel: measure.sndr_db(convert_channel(params, channel, vin[channel], rng).codes, cycles)
             for channel in CHANNELS}

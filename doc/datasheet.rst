@@ -1,0 +1,120 @@
+llapipe datasheet
+=================
+
+llapipe is a dual-channel 5-bit pipelined ADC hard macro for the I/Q baseband of a duty-cycled
+receiver, on IHP SG13G2 with its 1.2 V devices. It converts I and Q at 25 MS/s each. The two
+channels share one pipeline of three 1.5-bit stages and a 2-bit flash by double sampling: each
+stage has one fully differential OTA and one pair of comparators, used by I and Q on opposite clock
+phases, while each channel keeps its own capacitors. A power-down pin stops the clock at its first
+gate, holds every phase low and clamps the bias off; valid stays low after wake-up until the codes
+are right.
+
+Ports
+-----
+
+==================  =========  ===================================================================
+Port                Direction  Function
+==================  =========  ===================================================================
+vinip, vinin        input      channel I, 0.8 V peak-to-peak differential full scale around 0.6 V,
+                               driven through 100 ohm a side
+vinqp, vinqn        input      channel Q, as channel I
+refp, refn          input      0.8 V and 0.4 V references through 50 ohm
+clk                 input      25 MHz, 50% duty, running in power-down
+pd                  input      power-down, active high, asynchronous
+di[4:0], dq[4:0]    output     offset-binary codes, registered on the rising clock edge
+valid               output     high only while di and dq are correct
+avdd, dvdd, vss     supply     1.08 to 1.32 V
+==================  =========  ===================================================================
+
+Timing
+------
+
+==============================  ===================================================================
+Item                            Value
+==============================  ===================================================================
+sampling                        I samples while clk is high and is held at its falling edge; Q
+                                samples half a clock, 20 ns, later (skew_ns 19.93 from the output
+                                tones' phases, sim convert typical)
+latency                         I's sample held at a falling clk edge and Q's sample held at the
+                                next rising edge are registered together on the third rising edge
+                                after that: 3.5 clocks after I's hold and 3 after Q's
+valid                           rises 10 rising clk edges after the later of pd falling and bias_ok
+                                rising (a two-edge synchroniser and a wake count of 8); 0.683 us
+                                after pd falls in sim convert typical, 0.783 us in sim wakeup
+                                typical, where the run starts from the sleep state
+power-down                      pd high drops valid at once, stops the clock at its first gate and
+                                clamps the bias off
+==============================  ===================================================================
+
+Results
+-------
+
+Kind says what was simulated: extracted is the whole circuit with the stage-1 core (its OTA, CMFB and
+both channels' MDACs) as extracted from its layout and the rest from schematics with estimated wire
+loads; schematic is a block bench without the core; model is the Python error model with its
+parameters from the block decks at that corner and draw; logic and flow are the controller's Icarus
+benches and its OpenROAD flow. sim BENCH CORNER stands for
+``signoff sim signoff/llapipe.toml BENCH --corner CORNER``; rows that name the corners issue were
+measured there, on the same circuit. Rows that are not met stand on signoff/pending.
+
+=====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
+Row, figure                            Limit           typical          slow_cold       fast_hot        Kind        Run
+=====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
+function_typical, sndr_db              at least 28     30.22 (Q),                                       extracted   sim convert typical, 128 words, coherent FFT
+                                                       30.82 (I)
+active_power, power_mw                 at most 2.0     1.247                                            extracted   sim convert typical (avdd 0.933, dvdd 0.314, refs 0.005)
+model_agreement, sndr_gap_db           at most 1.5     0.434                                            model,      sim convert typical: model 30.655 against 30.221
+                                                                                                        extracted
+sndr_yield, sndr_met mean              at least 0.95   1.00, lowest     1.00, lowest    1.00, lowest    model       sim model CORNER --samples 200
+                                                       29.62 dB         29.60 dB        29.29 dB
+sndr_yield_stretch, mean (stretch)     at least 0.95   0.975            0.945           0.675           model       as sndr_yield
+model_typical, sndr_db (project row)   at least 28     30.655           30.516          30.074          model       make model-guesses (no mismatch)
+wakeup, wake_us                        at most 2.0     0.783            1.063           not measured    extracted   sim wakeup typical; slow_cold by hand in the corners
+                                                                                                                    issue; fast_hot stops with timestep too small
+wakeup_stretch, wake_us (stretch)      at most 1.0     0.783            1.063           not measured    extracted   as wakeup
+function_corners, code_errors          0               0 of 33 words    0 of 26 words   not measured    extracted   as wakeup
+stage1_settling, settle_error_mv       at most 6.25    0.31             5.29            1.91            extracted   settling deck by hand, corners issue
+ota_stability, pm_deg                  at least 60     82.9             76.5            82.7            schematic   sim stability at each corner, corners issue
+cmfb_stability, cm_pm_deg              at least 45     71.1             79.1            77.6            schematic   sim stability at each corner, corners issue
+bias_startup, start_us                 at most 1.0     0.217            0.347           0.159           schematic   sim startup at each corner, corners issue
+sleep_current, idd_ua                  at most 3.0     0.076            0.003           2.49            extracted   sim sleep at each corner, corners issue
+channel_gain_match, gain_mismatch_pct  at most 1.0     0.563 worst of                                   extracted   sign-off run of commit dee38eb in .ci/run
+                                                       30 draws
+controller_bench, failures             0               0                                                logic       sim controller typical, 640 vectors from the model
+controller_reset, unknown_outputs      0               0                                                logic       sim controller typical, 996 output reads
+logic_setup_slack, setup_slack_ns      at least 0      14.683                                           flow        sim flow (slow and fast Liberty, 5% derate)
+logic_hold_slack, hold_slack_ns        at least 0      0.110                                            flow        sim flow
+logic_route_violations                 0               0                                                flow        sim flow
+=====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
+
+The controller's leakage, from the kit's fast standard-cell Liberty (1.32 V, -40 C) over the routed
+netlist, is 105.24 nW (sim flow); it is not part of sleep_current, which counts the analog blocks and
+the phase gates only.
+
+The model's figures at each corner without mismatch (make model-guesses): stage-1 residue gain 1.977
+(I) and 1.978 (Q) at typical, 1.986 at slow_cold, 1.966 at fast_hot; stage thresholds ±99.5, ±96.1
+and ±104.4 mV; flash thresholds ±201.9 mV at typical and ±210.3 mV at fast_hot; OTA output noise
+of stage 1 0.345, 0.366 and 0.520 mV rms, an estimate from .noise between 10 kHz and 10 GHz.
+
+Plots
+-----
+
+doc/plots.py made the three plots from the runs named under each; ``make plots`` makes them again
+from fresh runs.
+
+.. image:: convert_spectrum.png
+
+Output spectrum of each channel, 128 words (sim convert typical).
+
+.. image:: wakeup.png
+
+pd, valid and the stage-1 OTA outputs from pd's fall (sim wakeup typical).
+
+.. image:: model_yield.png
+
+Model SNDR of the worse channel over the 200 mismatch draws at fast_hot, the corner with the lowest
+model SNDR without mismatch (sim model fast_hot --samples 200).
+
+.. image:: stage1_core_layout.png
+
+The stage-1 core as drawn (make layout-picture).

@@ -1,0 +1,164 @@
+import copy
+
+import numpy as np
+import pytest
+
+from model import blocks, measure, pipeline
+
+VREF = 0.4
+N, CYCLES = 128, 13
+
+
+def quantizer(vin, vref=VREF):
+    """An ideal 5-bit quantizer of the same range."""
+    return np.clip(np.floor((vin / vref + 1) * 16), 0, 31).astype(int)
+
+
+def reference_codes(params, vin, channel="i"):
+    """The stage equations, written out sample by sample, with an ideal amplifier."""
+    vref = params["vref"]
+    codes = []
+    for v in vin:
+        code = 0
+        for stage, weight in zip(params["stages"], pipeline.WEIGHTS):
+            low, high = stage["thresholds"]
+            d = 1 if v > high else -1 if v < low else 0
+            cs = stage["channels"][channel]["cs_over_cf"]
+            v = (1 + cs) * v - cs * d * vref
+            code += weight * (d + 1)
+        code += sum(v > t for t in params["flash"]["thresholds"])
+        codes.append(code)
+    return np.array(codes)
+
+
+def test_ideal_pipeline_is_an_ideal_quantizer():
+    params = pipeline.ideal(VREF)
+    vin = np.random.default_rng(1).uniform(-0.99 * VREF, 0.99 * VREF, 4000)
+    codes = pipeline.convert_channel(params, "i", vin).codes
+    assert np.mean(codes == quantizer(vin)) > 0.999
+
+
+def test_ideal_sndr_is_the_ideal_5_bit_figure():
+    sndr = pipeline.sndr_db(pipeline.ideal(VREF))
+    vi, _ = pipeline.test_inputs(N, CYCLES, vref=VREF)
+    ideal = measure.sndr_db(quantizer(vi), CYCLES)
+    assert sndr["i"] == pytest.approx(ideal, abs=0.01)
+    # 6.02 N + 1.76 dB less the 1 dB back-off, within what one 128-sample record scatters
+    assert sndr["i"] == pytest.approx(6.02 * 5 + 1.76 - 1, abs=1.0)
+
+
+def test_stage_gain_error_moves_codes_as_the_equations_give():
+    params = pipeline.ideal(VREF)
+    cell = params["stages"][0]["channels"]["i"]
+    cell["cs_over_cf"] = 0.9          # stage-1 gain 1.9, 5% low
+    cell["ctot_over_cf"] = 1.9
+    vi, _ = pipeline.test_inputs(N, CYCLES, vref=VREF)
+    codes = pipeline.convert_channel(params, "i", vi).codes
+    expected = reference_codes(params, vi)
+    assert np.array_equal(codes, expected)
+    assert not np.array_equal(codes, quantizer(vi))
+    ideal = pipeline.sndr_db(pipeline.ideal(VREF))["i"]
+    assert pipeline.sndr_db(params)["i"] == pytest.approx(measure.sndr_db(expected, CYCLES), abs=1e-9)
+    assert pipeline.sndr_db(params)["i"] < ideal
+
+
+def test_finite_amplifier_gain_gives_the_closed_loop_gain():
+    params = pipeline.ideal(VREF)
+    stage = params["stages"][0]
+    gain = 200.0
+    stage["ota_vout"] = [-1.0, 1.0]
+    stage["ota_vx"] = [1 / gain, -1 / gain]
+    stage["channels"]["i"]["ctot_over_cf"] = 3.0
+    assert pipeline.stage_gain(stage, "i") == pytest.approx(2 / (1 + 3 / gain), rel=1e-6)
+
+
+def test_comparator_offset_inside_the_redundancy_changes_no_code():
+    params = pipeline.ideal(VREF)
+    params["stages"][0]["thresholds"] = [-VREF / 4 + 0.06, VREF / 4 + 0.06]
+    vi, _ = pipeline.test_inputs(N, CYCLES, vref=VREF)
+    ideal = pipeline.convert_channel(pipeline.ideal(VREF), "i", vi).codes
+    assert np.array_equal(pipeline.convert_channel(params, "i", vi).codes, ideal)
+
+
+def test_comparator_offset_beyond_the_redundancy_costs_sndr():
+    params = pipeline.ideal(VREF)
+    params["stages"][0]["thresholds"] = [-VREF / 4 + 0.15, VREF / 4 + 0.15]
+    vi, _ = pipeline.test_inputs(N, CYCLES, vref=VREF)
+    codes = pipeline.convert_channel(params, "i", vi).codes
+    assert np.array_equal(codes, reference_codes(params, vi))
+    assert pipeline.sndr_db(params)["i"] < pipeline.sndr_db(pipeline.ideal(VREF))["i"] - 3
+
+
+def test_noise_is_drawn_only_with_a_seed():
+    params = pipeline.ideal(VREF, c_sample_f=1e-15)
+    assert pipeline.sndr_db(params) == pipeline.sndr_db(params)
+    assert pipeline.sndr_db(params, seed=3) == pipeline.sndr_db(params, seed=3)
+    assert pipeline.sndr_db(params, seed=3)["i"] < pipeline.sndr_db(params)["i"]
+
+
+@pytest.mark.parametrize("path, message", [
+    (("vref",), "vref: missing"),
+    (("stages", 1, "thresholds"), "stages[2].thresholds: missing"),
+    (("stages", 0, "channels", "q", "cs_over_cf"), "stages[1].q.cs_over_cf: missing"),
+    (("flash", "thresholds"), "flash.thresholds: missing"),
+])
+def test_missing_parameter_fails_with_its_name(path, message):
+    params = pipeline.ideal(VREF)
+    table = params
+    for key in path[:-1]:
+        table = table[key]
+    del table[path[-1]]
+    with pytest.raises(pipeline.ParameterError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        pipeline.sndr_db(params)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda p: p.update(vref=1.5), "vref: 1.5 outside"),
+    (lambda p: p["stages"][0]["channels"]["i"].update(cs_over_cf=3.0), "cs_over_cf: 3 outside"),
+    (lambda p: p["stages"][2].update(thresholds=[0.05, -0.05]), "not below"),
+    (lambda p: p["stages"][1].update(noise_out_v=float("nan")), "noise_out_v: nan outside"),
+    (lambda p: p["stages"][0].update(ota_vx=[0.5, 0.5]), "amplifier is not working"),
+])
+def test_out_of_range_parameter_fails_with_its_name(change, message):
+    params = copy.deepcopy(pipeline.ideal(VREF))
+    change(params)
+    with pytest.raises(pipeline.ParameterError, match=message):
+        pipeline.validate(params)
+
+
+def test_garbled_records_fail(tmp_path):
+    path = tmp_path / "dac_i.dat"
+    path.write_text("frequency v(a)\n1e4 0.5 nan\n")
+    with pytest.raises(blocks.RecordError, match="NaN"):
+        blocks.phasors(path, 1)
+    path.write_text("frequency v(a)\n1e4 0.5 x\n")
+    with pytest.raises(blocks.RecordError, match="unparsed"):
+        blocks.phasors(path, 1)
+    with pytest.raises(blocks.RecordError, match="unreadable"):
+        blocks.phasors(tmp_path / "missing.dat", 1)
+    (tmp_path / "noise1.txt").write_text("no figure here\n")
+    with pytest.raises(blocks.RecordError, match="onoise_total"):
+        blocks.noise(tmp_path / "noise1.txt")
+
+
+def test_thresholds_from_the_sweep(tmp_path):
+    vin = np.linspace(-0.35, 0.35, 71)
+    columns = [vin - 0.06 * k / 9 for k in range(9)]
+    columns[3] = np.full_like(vin, -0.1)
+    sharing = [[1e4, 0, -1000, 0, -600]]
+    np.savetxt(tmp_path / "sharing.dat", sharing, header="frequency held held shared shared", comments="")
+
+    def save():
+        np.savetxt(tmp_path / "thresholds.dat", np.column_stack([vin] + columns),
+                   header="v-sweep " + " ".join(f"c{k}" for k in range(9)), comments="")
+
+    save()
+    found = blocks.thresholds(tmp_path, tmp_path)
+    assert found[0] == pytest.approx(0.0, abs=1e-9)
+    assert found[1] == pytest.approx(0.06 / 9 / 0.6, rel=1e-6)
+    # never trips inside the sweep: the sweep's end, scaled to the held sample
+    assert found[3] == pytest.approx(0.35 / 0.6, rel=1e-6)
+    columns[4] = np.cos(20 * vin)
+    save()
+    with pytest.raises(blocks.RecordError, match="column 5: 2 rising"):
+        blocks.thresholds(tmp_path, tmp_path)

@@ -25,25 +25,34 @@ llapipe is a dual-channel 5-bit pipelined ADC hard macro for the I/Q baseband of
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, with the stage-1 core (its OTA, CMFB and both channels' MDACs) as extracted from its layout, at the run named beside it. `signoff sim signoff/llapipe.toml BENCH --corner CORNER` is written sim BENCH CORNER. A deck run by hand is the committed deck with the same corner header and cells, and the extracted stage-1 core. The rows that are not met are on signoff/pending.
+Kind says what was simulated: extracted is the whole circuit from schematics with estimated wire loads and the stage-1 core (its OTA, CMFB and both channels' MDACs) as extracted from its layout; schematic is a block bench without the core; model is the Python error model with its parameters from the block decks at that corner and draw; logic and flow are the controller's Icarus benches and its OpenROAD flow. `signoff sim signoff/llapipe.toml BENCH --corner CORNER` is written sim BENCH CORNER. A deck run by hand is the committed deck with the same corner header and cells, and the extracted stage-1 core. The rows that are not met are on signoff/pending.
 
-| Row | Limit | typical | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| function_typical, sndr_db | at least 28 | 30.82 (I), 30.22 (Q) | | | sim convert typical, 128 words, coherent FFT |
-| active_power, power_mw | at most 2.0 | 1.247 | | | sim convert typical (avdd 0.933, dvdd 0.314, references 0.005 apart) |
-| ota_stability, pm_deg | at least 60 | 82.9 | 76.5 | 82.7 | sim stability at each corner |
-| cmfb_stability, cm_pm_deg | at least 45 | 71.1 | 79.1 | 77.6 | sim stability at each corner |
-| bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | sim startup at each corner |
-| sleep_current, idd_ua | at most 3.0 | 0.076 | 0.003 | 2.49 | sim sleep at each corner |
-| wakeup, wake_us | at most 2.0 | 0.783 | 1.063 | not measured | wakeup deck by hand, with trtol left at 1 in place of the deck's xtrtol=7; at fast_hot every run stopped with timestep too small (doc/design_notes.rst) |
-| wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.783 | 1.063 | not measured | as wakeup |
-| function_corners, code_errors | 0 | 0 of 33 words | 0 of 26 words | not measured | as wakeup, each channel read from the word registered with valid's edge |
-| stage1_settling, settle_error_mv | at most 6.25 | 0.31 | 5.29 | 1.91 | settling deck by hand (extracted core); overrange_error_mv 27.0, 14.8 and 39.0 |
-| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.563 worst of 30 draws (0.288 without mismatch) | | | worst draw from `signoff run signoff/llapipe.toml` in .ci/run on a clean clone of dee38eb; an earlier run with pd released at 5 ns gave 0.188 to 0.467, mean 0.325 and sigma 0.088 (doc/design_notes.rst) |
-| controller_bench, failures | 0 | 0 | | | sim controller typical, 640 vectors from the model (doc/controller.rst) |
-| controller_reset, unknown_outputs | 0 | 0 | | | sim controller typical, 996 output reads |
+| Row | Limit | typical | slow_cold | fast_hot | Kind | Run |
+|---|---|---|---|---|---|---|
+| function_typical, sndr_db | at least 28 | 30.22 (Q), 30.82 (I) | | | extracted | sim convert typical, 128 words, coherent FFT |
+| active_power, power_mw | at most 2.0 | 1.247 | | | extracted | sim convert typical (avdd 0.933, dvdd 0.314, references 0.005) |
+| model_agreement, sndr_gap_db | at most 1.5 | 0.434 | | | model, extracted | sim convert typical: model 30.655 against 30.221 |
+| sndr_yield, sndr_met mean | at least 0.95 | 1.00 (lowest 29.62 dB) | 1.00 (lowest 29.60 dB) | 1.00 (lowest 29.29 dB) | model | sim model CORNER --samples 200 |
+| sndr_yield_stretch, mean (stretch) | at least 0.95 | 0.975 | 0.945 | 0.675 | model | as sndr_yield |
+| model_typical, sndr_db (project row) | at least 28 | 30.655 | 30.516 | 30.074 | model | make model-guesses, no mismatch |
+| wakeup, wake_us | at most 2.0 | 0.783 | 1.063 | not measured | extracted | sim wakeup typical; slow_cold deck by hand in the corners issue; at fast_hot every run stopped with timestep too small (doc/design_notes.rst) |
+| wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.783 | 1.063 | not measured | extracted | as wakeup |
+| function_corners, code_errors | 0 | 0 of 33 words | 0 of 26 words | not measured | extracted | as wakeup, each channel read from the word registered with valid's edge |
+| stage1_settling, settle_error_mv | at most 6.25 | 0.31 | 5.29 | 1.91 | extracted | settling deck by hand, corners issue; overrange_error_mv 27.0, 14.8 and 39.0 |
+| ota_stability, pm_deg | at least 60 | 82.9 | 76.5 | 82.7 | schematic | sim stability at each corner, corners issue |
+| cmfb_stability, cm_pm_deg | at least 45 | 71.1 | 79.1 | 77.6 | schematic | sim stability at each corner, corners issue |
+| bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | schematic | sim startup at each corner, corners issue |
+| sleep_current, idd_ua | at most 3.0 | 0.076 | 0.003 | 2.49 | extracted | sim sleep at each corner, corners issue |
+| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.563 worst of 30 draws (0.288 without mismatch) | | | extracted | sign-off run of dee38eb in .ci/run on a clean clone; an earlier run with pd released at 5 ns gave 0.188 to 0.467 (doc/design_notes.rst) |
+| controller_bench, failures | 0 | 0 | | | logic | sim controller typical, 640 vectors from the model (doc/controller.rst) |
+| controller_reset, unknown_outputs | 0 | 0 | | | logic | sim controller typical, 996 output reads |
+| logic_setup_slack, setup_slack_ns | at least 0 | 14.683 | | | flow | sim flow, slow and fast Liberty, 5% derate (doc/flow.rst) |
+| logic_hold_slack, hold_slack_ns | at least 0 | 0.110 | | | flow | sim flow |
+| logic_route_violations | 0 | 0 | | | flow | sim flow |
 
-The convert run also printed the Q sampling skew (19.9 ns from the output tones' phases) and valid 0.68 us after pd fell. The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at slow_cold, 3 at typical) and the OTA output common modes at valid (0.658, 0.669 and 0.654 V at slow_cold, 0.620, 0.614 and 0.604 V at typical). The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled: 0.03 mV at typical and 0.32 mV at slow_cold. The startup runs printed the supply detectors' trip points, 1.005 to 1.036 V (doc/design_notes.rst).
+doc/datasheet.rst holds the same table, the timing, the model's block figures and the plots. The controller's leakage from the fast standard-cell Liberty is 105.24 nW (sim flow), apart from sleep_current.
+
+The convert run also printed the Q sampling skew (19.93 ns from the output tones' phases) and valid 0.683 us after pd fell. The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at slow_cold, 3 at typical) and the OTA output common modes at valid (0.658, 0.669 and 0.654 V at slow_cold, 0.620, 0.614 and 0.604 V at typical). The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled: 0.03 mV at typical and 0.32 mV at slow_cold. The startup runs printed the supply detectors' trip points, 1.005 to 1.036 V (doc/design_notes.rst).
 
 The whole circuit has 1948 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
 
@@ -57,16 +66,23 @@ CPU time of one run of each bench, on a machine shared with other runs:
 | gain_match | 1 min | 4.1 min | gain_match deck by hand, one run without mismatch |
 | sleep | 1 to 3 min | 1.7 min | sim sleep typical |
 | stability, startup | 1 to 3 min | under 0.5 min each | sim stability typical, sim startup typical |
+| model | a few CPU-seconds a draw | about 12 s a draw: 2406 s of user time over 201 runs at fast_hot and 2342 s at typical, eight at a time; of one draw at typical, 3.4 s stage deck, 4 to 6 s comparator deck and 0.8 s sharing deck, the rest their first operating points and ngspice's start | sim model fast_hot and typical, --samples 200 |
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus bridge (ivlng.so), Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Python 3 with NumPy and pytest, the IHP SG13G2 kit under $PDK_ROOT, OpenROAD and OpenSTA with OpenROAD-flow-scripts under $FLOW_HOME, and `signoff`, the sign-off command of this machine. signoff judges every figure against the specification's limits, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus bridge (ivlng.so), Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Python 3 with NumPy and pytest, the IHP SG13G2 kit under $PDK_ROOT, OpenROAD and OpenSTA with OpenROAD-flow-scripts under $FLOW_HOME, and `signoff`, the sign-off command of this machine. `make plots` also needs matplotlib (requirements-plots.txt), which CI does not install because it makes no plots. signoff judges every figure against the specification's limits, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## Use
 
 The main job, the convert bench at the typical corner, prints SNDR of both channels and power:
 
     make convert
+
+The error model (model/pipeline.py) takes its parameters from three block decks at the corner and mismatch draw of each run: benches/model.sp (each stage's network at dc and 10 kHz with its OTA held by a slow servo, the OTA's static curve, and .noise), benches/model_comparators.sp (the thresholds of the stage comparators and the flash from a dc sweep) and benches/model_sharing.sp (the charge sharing that scales a comparator's held sample). The plan asks for one deck; three stand here because the shared version did not converge (doc/design_notes.rst, model decks that did not converge). The model bench, benches/error_model.py, prints the SNDR of both channels for the same -1 dBFS sine as the convert bench, and sndr_met and sndr_stretch_met for the 200-draw rows:
+
+    signoff sim signoff/llapipe.toml model --corner typical --samples 0
+
+`make model-guesses` renews the starting points of the first two decks at each corner (benches/model_guess_CORNER.spice and benches/model_comparators_guess_CORNER.spice, generated files), and `make plots` renews the datasheet's plots.
 
 The tests, the pytest suite and then the sign-off of the stage-1 core (signoff/stage1_core.toml) and of the whole macro (signoff/llapipe.toml):
 
@@ -86,8 +102,8 @@ Runs outside CI use signoff/sweeps.toml, which holds the three corners and the c
 | benches/ | ngspice decks, their Python post scripts, the convert command, block decks run by hand (phases.sp, subdac.sp), and comparator.sp, which `make comparator` runs at three corners |
 | rtl/ | the controller |
 | layout/ | the klayout.db script that draws the stage-1 core, and the one that renders its picture |
-| model/ | measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
+| model/ | the error model (pipeline.py), the reader of its block decks' records (blocks.py), the controller's vectors (vectors.py), and measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
 | signoff/ | the sign-off configurations (the macro, the drawn stage-1 core, and the sweeps outside CI), the locked limits and the pending list |
 | tests/ | pytest suite, with its decks in tests/cases |
-| doc/ | design review, design notes, picture of the stage-1 core layout |
+| doc/ | datasheet, design review, design notes, controller and flow notes, the plots and their generator (plots.py) |
 | flow/ | the controller's OpenROAD-flow-scripts configuration, SDC and run script, described in doc/flow.rst |
