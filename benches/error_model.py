@@ -41,15 +41,12 @@ def operating_point(env, name, folder, plain, start=""):
     for guess, option in first_attempts(name, plain):
         (target / "nodeset.spice").write_text(guess.read_text())
         solution.unlink(missing_ok=True)
-        try:
-            run.simulate(f"{name}.sp", env, controller=False, folder=folder,
-                         control=f"{option}\n{start}op\nwrnodev {solution}")
-        except run.NgspiceFailed:
-            pass
-        else:
-            if solution.exists():
-                (target / "nodeset.spice").write_text(nodesets(solution))
-                return
+        run.simulate(f"{name}.sp", env, controller=False, folder=folder, check=False,
+                     control=f"{option}\n{start}op\nwrnodev {solution}")
+        log = (target / "ngspice.log").read_text(errors="replace")
+        if solution.exists() and "error" not in log.lower():
+            (target / "nodeset.spice").write_text(nodesets(solution))
+            return
         tried.append(f"{guess.name} with {option}")
     sys.exit(f"model: the operating point of {name}.sp did not converge from " + ", ".join(tried))
 

@@ -19,11 +19,7 @@ def environment():
         sys.exit(f"not run by signoff: {missing} is not set")
 
 
-class NgspiceFailed(SystemExit):
-    """Ends the bench with ngspice's error lines, unless a caller that can try again catches it."""
-
-
-def simulate(deck_name, env, controller=True, folder=None, control=None):
+def simulate(deck_name, env, controller=True, folder=None, control=None, check=True):
     """Run a deck; control, when given, stands in for its .control block."""
     run = pathlib.Path(env["dir"])
     if folder:
@@ -47,9 +43,11 @@ def simulate(deck_name, env, controller=True, folder=None, control=None):
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=out, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
+    if not check:
+        return run
     if status != 0 or "error" in text.lower().replace("reltol", ""):
         bad = [line for line in text.splitlines() if "error" in line.lower()][:5]
-        raise NgspiceFailed(f"ngspice failed ({status}): " + " | ".join(bad))
+        sys.exit(f"ngspice failed ({status}): " + " | ".join(bad))
     return run
 
 
