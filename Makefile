@@ -7,15 +7,15 @@ SWEEPS = signoff/sweeps.toml
 CROSSINGS = ff_low_hot ss_fast_passives ff_slow_passives
 BENCHES = convert wakeup sleep settling stability startup gain_match
 
-.PHONY: all rtl lint pytest signoff test convert instances comparator comparator_offset $(BENCHES) layout extract drawn layout-picture crossings crossings-settling crossings-stability crossings-wakeup supply-ramp clean
+.PHONY: all rtl lint pytest signoff test instances comparator comparator_offset $(BENCHES) layout extract drawn layout-picture crossings crossings-settling crossings-stability crossings-wakeup supply-ramp clean
 
 all: rtl
 
 rtl: build/rtl/controller
 
-build/rtl/controller: rtl/controller.sv
+build/rtl/controller: rtl/controller.sv benches/controller_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/controller.sv
+	iverilog -g2012 -o $@ rtl/controller.sv benches/controller_cosim.sv
 
 lint: rtl/controller.sv
 	yosys -q -p "read_slang --top controller rtl/controller.sv; synth -top controller" > /dev/null
@@ -29,10 +29,8 @@ signoff: rtl layout
 
 test: pytest lint signoff
 
-convert: rtl
-	signoff sim $(CONFIG) convert --corner $(CORNER)
-
-$(filter-out convert,$(BENCHES)): rtl
+# every bench simulates the drawn stage-1 core and runs the controller, so both are built first
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # comparator deck, not a listed bench, so its run folders are built here
@@ -117,7 +115,7 @@ crossings-settling crossings-stability crossings-wakeup: crossings-%: rtl layout
 		signoff sim $(SWEEPS) $* --corner $$corner > build/sweeps/$*.$$corner.log 2>&1; \
 		grep -E "^$* $$corner: " build/sweeps/$*.$$corner.log | tee build/sweeps/$*.$$corner.figures; done
 
-supply-ramp: rtl
+supply-ramp: rtl layout
 	mkdir -p build/sweeps
 	for corner in typical slow_cold fast_hot; do \
 		signoff sim $(SWEEPS) supply_ramp --corner $$corner > build/sweeps/supply_ramp.$$corner.log 2>&1; \

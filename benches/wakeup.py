@@ -28,8 +28,12 @@ def all_edges(t, v, level):
     return np.sort(np.concatenate([edges(t, v, level, True), edges(t, v, level, False)]))
 
 
-def code(wave, prefix, times, vddd):
-    return sum((np.interp(times, wave["t"], wave[f"{prefix}{k}"]) > vddd / 2).astype(int) << k for k in range(5))
+def word(wave, prefix, times, vddd):
+    """Code of each read, and whether any of its bits sat between 0.3 and 0.7 of vddd (an unknown)."""
+    levels = np.array([np.interp(times, wave["t"], wave[f"{prefix}{k}"]) for k in range(5)])
+    codes = sum((levels[k] > vddd / 2).astype(int) << k for k in range(5))
+    unknown = np.any((levels > 0.3 * vddd) & (levels < 0.7 * vddd), axis=0)
+    return codes, unknown
 
 
 def load(path):
@@ -72,8 +76,8 @@ def figures(wave, vddd):
         instants = reads - PERIOD / 2 - LATENCY + (PERIOD / 2 if prefix == "dq" else 0)
         nearest = samples[np.argmin(np.abs(samples[None, :] - instants[:, None]), axis=1)]
         vin = np.interp(nearest, t, wave[pins[0]]) - np.interp(nearest, t, wave[pins[1]])
-        codes = code(wave, prefix, reads, vddd)
-        wrong[prefix] = np.abs(codes - measure.ideal_code(vin)) > 1
+        codes, unknown = word(wave, prefix, reads, vddd)
+        wrong[prefix] = (np.abs(codes - measure.ideal_code(vin)) > 1) | unknown
     first_valid = int(np.argmin(np.abs(reads - raised[-1] - PERIOD / 2)))
     valid = (np.arange(reads.size) >= first_valid) & (np.interp(reads, t, wave["valid"]) > half)
     if np.count_nonzero(valid) < 16:

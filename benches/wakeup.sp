@@ -46,10 +46,7 @@ xdut vinip vinin vinqp vinqn refp refn clk pd h1i l1i h2i l2i h3i l3i f0i f1i f2
 .ic v(xdut.xs2.xcmfb.actl)={vdd} v(xdut.xs2.xcmfb.bctl)={vdd} v(xdut.xs2.vcmfb)={vdd}
 .ic v(xdut.xs3.xcmfb.actl)={vdd} v(xdut.xs3.xcmfb.bctl)={vdd} v(xdut.xs3.vcmfb)={vdd}
 
-* controller, bridged with explicit delays
-* its outputs move 2 ns after the clock edge, clear of the phase edges
-.model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
-.model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=500p t_fall=500p)
+* controller, its outputs 2 ns after the clock edge, clear of the phase edges
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
 xctl clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb
 

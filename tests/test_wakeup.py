@@ -20,7 +20,7 @@ def square(t, delay, high_first=True):
     return np.where(phase if high_first else ~phase, VDD, 0.0)
 
 
-def record(first_word=None):
+def record(first_word=None, unknown_bit=None):
     """A clean wake-up record: constant inputs, correct codes from the edge that raises valid on."""
     t = np.arange(0, 1.6e-6, STEP)
     wave = {name: np.zeros_like(t) for name in wakeup.COLUMNS}
@@ -47,6 +47,8 @@ def record(first_word=None):
             bit = np.where(t > edge, VDD * ((value >> k) & 1), 0.0)
             if first_word is not None:
                 bit = np.where((t > edge) & first, VDD * ((first_word >> k) & 1), bit)
+            if unknown_bit == (prefix, k):
+                bit = np.where((t > edge) & first, VDD / 2, bit)
             wave[f"{prefix}{k}"] = bit
     return wave
 
@@ -67,3 +69,10 @@ def test_margin_counts_clocks_from_the_last_wrong_word():
     wrong = (int(wakeup.measure.ideal_code(VIN_I)) + 8) % 32
     assert wakeup.figures(record(), VDD)["margin_clocks"] == 0
     assert wakeup.figures(record(first_word=wrong), VDD)["margin_clocks"] == -1
+
+
+def test_unknown_bit_of_a_right_code_is_counted():
+    # di bit 0 is low in the right code, and mid-rail reads as low at vdd/2, so only the band can catch it
+    assert int(wakeup.measure.ideal_code(VIN_I)) & 1 == 0
+    result = wakeup.figures(record(unknown_bit=("di", 0)), VDD)
+    assert result["code_errors"] == 1

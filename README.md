@@ -74,7 +74,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus
 
 ## Use
 
-The main job, the convert bench at the typical corner, prints SNDR of both channels and power:
+The main job, the convert bench at the typical corner, draws the stage-1 core and builds the controller if they are missing, runs the whole circuit for 128 words and the error model, and prints SNDR of both channels and the worse one, the Q sampling skew, power (in all and from avdd, dvdd and the references), the time from pd's fall to valid, the model's SNDR and the gap to it. It takes about 47 CPU-minutes on one core (sim convert typical):
 
     make convert
 
@@ -99,7 +99,7 @@ Runs outside CI use signoff/sweeps.toml, which holds the three corners and the c
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above them (stage1_core, stage1, stage2, stage3, flash, llapipe) |
-| benches/ | ngspice decks, their Python post scripts, the convert command, block decks run by hand (phases.sp, subdac.sp), and comparator.sp, which `make comparator` runs at three corners |
+| benches/ | ngspice decks, their Python post scripts, the convert command, the controller's bridges for every deck that runs it (controller.spice) and its cosim wrapper (controller_cosim.sv), block decks run by hand (phases.sp, subdac.sp), and comparator.sp, which `make comparator` runs at three corners |
 | rtl/ | the controller |
 | layout/ | the klayout.db script that draws the stage-1 core, and the one that renders its picture |
 | model/ | the error model (pipeline.py), the reader of its block decks' records (blocks.py), the controller's vectors (vectors.py), and measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
