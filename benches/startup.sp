@@ -83,8 +83,8 @@ echo "sleep_bias_dvdd_na = $&isld"
 echo "bias_ok_pd_v = $&ok_pd"
 
 * detector trips
-let aside = v(xbias.aok)-v(avdd)/2
-let dside = v(xbias.dok)-v(avdd)/2
+let aside = v(xbias.aok)-v(dvdd)/2
+let dside = v(xbias.dok)-v(dvdd)/2
 let okside = v(bias_ok)-v(dvdd)/2
 meas tran tafall when aside=0 fall=1 from=3.6u to=4.6u
 meas tran tarise when aside=0 rise=1 from=4.6u to=5.6u

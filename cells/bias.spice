@@ -48,23 +48,38 @@ xd2 det vbn ddeg vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u p
 xrd ddeg vss vss rsil w=0.5u l=1090u b=0   $ twice the multiplier resistor
 
 * supply detectors
-* each supply is divided by 2.62 and compared with refn (0.4 V), so it trips near 1.05 V, below the 1.08 V floor
-xadiv1 avdd atap vss rhigh w=0.5u l=60u b=0   $ about 4 uA at 1.2 V
-xadiv2 atap afoot vss rhigh w=0.5u l=37u b=0   $ trips near 1.05 V
-xafoot afoot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ opens the divider in power-down
-xddiv1 dvdd dtap vss rhigh w=0.5u l=60u b=0   $ as xadiv1
-xddiv2 dtap dfoot vss rhigh w=0.5u l=37u b=0   $ as xadiv2
-xdfoot dfoot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xafoot
+* each supply is divided by 2.51 and compared with refn (0.4 V), so it falls out near 1.0 V
+* while a supply is low its fail output shorts the hysteresis segment, the ratio becomes 2.57, and the supply must come back past about 1.02 V
+xadiv1 avdd atap vss rhigh w=1.6u l=249u b=0   $ 3.3 uA at 1.2 V, wide for ratio match
+xadiv2 atap aseg vss rhigh w=1.6u l=159u b=0   $ falling trip near 1.0 V, mid-way in 0.95 to 1.055 V
+xadivh aseg afoot vss rhigh w=1.6u l=6.2u b=0   $ hysteresis segment, about 5 kohm for 22 mV
+xahys aseg afail afoot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 1 kohm, small against the segment
+xafoot afoot pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ opens the divider in power-down
+xddiv1 dvdd dtap vss rhigh w=1.6u l=249u b=0   $ as xadiv1
+xddiv2 dtap dseg vss rhigh w=1.6u l=159u b=0   $ as xadiv2
+xddivh dseg dfoot vss rhigh w=1.6u l=6.2u b=0   $ as xadivh
+xdhys dseg dfail dfoot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xahys
+xdfoot dfoot pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ as xafoot
+
+* avdd comparator
 xat atail vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 2.5 uA
-xa1 amir atap atail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa2 aok refn atail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa3 amir amir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa4 aok amir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xvt dtail vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 2.5 uA
-xv1 dmir dtap dtail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xv2 dok refn dtail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xv3 dmir dmir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xv4 dok dmir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa1 amir atap atail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ large gate area for offset
+xa2 acmp refn atail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ as xa1
+xa3 amir amir avdd avdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ long, so its low gm divides its mismatch against the pair
+xa4 acmp amir avdd avdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ as xa3
+xa5 afail acmp avdd avdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ w/l of xa3, so it balances xa6 at the trip
+xa6 afail vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 1.25 uA
+xainv aok afail dvdd vss sg13g2_inv_1   $ rail levels for xok
+
+* dvdd comparator
+xvt dtail vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xat
+xv1 dmir dtap dtail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ as xa1
+xv2 dcmp refn dtail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ as xa1
+xv3 dmir dmir avdd avdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ as xa3
+xv4 dcmp dmir avdd avdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ as xa3
+xv5 dfail dcmp avdd avdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xa5
+xv6 dfail vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xa6
+xvinv dok dfail dvdd vss sg13g2_inv_1   $ as xainv
 
 * current and both supplies
 xok bias_ok det aok dok dvdd vss sg13g2_and3_1
@@ -78,6 +93,6 @@ xk5 vbcn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xk6 vbcp pdb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small clamp, only holds a node
 xk7 vbp pdb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small clamp, only holds a node
 xk8 det pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ small clamp, only holds a node
-xk9 aok pdba avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ held high, where the comparator has no path to vss
-xk10 dok pdba avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xk9
+xk9 afail pdba avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ held high, where the comparator has no path to vss, so aok is low
+xk10 dfail pdba avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xk9
 .ends
