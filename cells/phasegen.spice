@@ -27,6 +27,8 @@ xhold hold bias_ok sync1 dvdd vss sg13g2_or2_1
 xsync1 sync1 sync1n clkr hold pdb dvdd vss sg13g2_dfrbp_1
 xsync2 run stop clkr sync1 pdb dvdd vss sg13g2_dfrbp_1
 xsync3 runlate runlaten clkr run pdb dvdd vss sg13g2_dfrbp_1
+xsync4 settle1 settle1n clkr runlate pdb dvdd vss sg13g2_dfrbp_1
+xsync5 settled settledn clkr settle1 pdb dvdd vss sg13g2_dfrbp_1
 xgate gclk clkn run dvdd vss sg13g2_lgcp_1
 xgclkn gclkn gclk dvdd vss sg13g2_inv_1
 
@@ -83,10 +85,10 @@ xc2b c2b c2n dvdd vss sg13g2_buf_4
 xl2n l2n c2n dvdd vss sg13g2_buf_1 ; strobe delay
 xl2 l2 sleep l2n dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.35 ns at slow_cold
 
-* cmfb preset from the release of pd until the first phase period ends
-* every vcmfb then follows vbp down as the bias starts, instead of dumping its charge on vbp later
-xpre pre sleep runlate dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.4 ns at slow_cold
-xpreb preb sleep runlate dvdd vss sg13g2_or2_2
+* cmfb preset from the release of pd until three phase periods have run
+* every vcmfb follows vbp down as the bias starts, and the outputs are held at vcm in the last three periods
+xpre pre sleep settled dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.4 ns at slow_cold
+xpreb preb sleep settled dvdd vss sg13g2_or2_2
 
 * controller clock
 xclkg clkg sleep stop gclk dvdd vss sg13g2_nor3_2

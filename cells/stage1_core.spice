@@ -10,4 +10,12 @@ xmq vinqp vinqn sump sumn outp outn vcmi vcm refp refn p2 p2b p2e p1 p1b upq upb
 xota sumn sump outp outn vcmfb vbn vbcn vbcp avdd vss ota k=4
 xcmfb outp outn vcmfb vcm vbp p1 p1b p2 p2b pre preb pd avdd vss cmfb
 
+* summing nodes held at vcmi with the outputs, so the amplifier sits at its bias point
+xsump sump pre sumpp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, conducts at vcmi at slow_cold
+xsump1 sumpp p1 vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xsump
+xsump2 sumpp p2 vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xsump
+xsumn sumn pre sumnp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xsump
+xsumn1 sumnp p1 vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xsump
+xsumn2 sumnp p2 vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xsump
+
 .ends stage1_core
