@@ -26,7 +26,7 @@ vbn vbn 0 0
 vcasn vbcn 0 0
 vcmi vcmi 0 0
 
-xdut vinip vinin vinqp vinqn outp outn low high low high low high low high low high low high low high low high low low low high pd vbn vbcn vbcp vbp vcmi vcm refp refn avdd 0 stage1_core
+xdut vinip vinin vinqp vinqn outp outn low high low high low high low high low high low high low high low high low low low low high pd vbn vbcn vbcp vbp vcmi vcm refp refn avdd 0 stage1_core
 
 .control
 save i(vavdd)

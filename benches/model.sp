@@ -43,7 +43,7 @@ vlo lo 0 0
 vtarget target 0 0
 
 * stage 1, extracted core, up selected on the amplifying channel
-xs1 vcm vcm vcm vcm o1p o1n ai aib lo hi lo hi si sib lo hi lo hi si sib ai aib si ai pre preb pd vbn1 vbcn1 vbcp1 vbp1 vcmi1 vcm r1p r1n avdd 0 stage1_core
+xs1 vcm vcm vcm vcm o1p o1n ai aib lo hi lo hi si sib lo hi lo hi si sib ai aib si ai lo pre preb pd vbn1 vbcn1 vbcp1 vbp1 vcmi1 vcm r1p r1n avdd 0 stage1_core
 va1p r1p refp dc 0 ac 0
 va1n r1n refn dc 0 ac 0 180
 ia1p 0 o1p dc 0 ac 0

@@ -13,7 +13,7 @@ vrefp refp 0 {vrefp}
 vrefn refn 0 {vrefn}
 
 
-* stage 1 carries the wiring of its extracted layout, 30 fF a summing node and 55 fF more an output
+* stage 1 carries the wiring of its extracted layout, 30 fF a summing node and 55 fF more an output, and its open equalizer
 * one copy of each stage takes the voltage injections, the other the current injections
 * every copy has its own bias and vcm, so that the copies cannot couple
 * stage 1, voltage injection
@@ -24,6 +24,7 @@ x1vota gp1v gn1v yp1v yn1v cq1v vbn1v vbcn1v vbcp1v avdd 0 ota k=4
 x1vcmfb yp1v yn1v cp1v vcm1v vbp1v p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x1vma vcm1v vcm1v sn1v sp1v yp1v yn1v vcmi1v vcm1v refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac k=4
 x1vmb vcm1v vcm1v sn1v sp1v yp1v yn1v vcmi1v vcm1v refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac k=4
+x1veq sp1v 0 sn1v 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 x1vwp sp1v 0 cparasitic c=30f
 x1vwn sn1v 0 cparasitic c=30f
 x1vwyp yp1v 0 cparasitic c=55f
@@ -52,6 +53,7 @@ x1iota gp1i gn1i yp1i yn1i cq1i vbn1i vbcn1i vbcp1i avdd 0 ota k=4
 x1icmfb yp1i yn1i cp1i vcm1i vbp1i p1 p1b p2 p2b pre preb pd avdd 0 cmfb
 x1ima vcm1i vcm1i sn1i sp1i yp1i yn1i vcmi1i vcm1i refp refn 0 dvdd 0 dvdd 0 0 dvdd 0 dvdd dvdd 0 avdd 0 mdac k=4
 x1imb vcm1i vcm1i sn1i sp1i yp1i yn1i vcmi1i vcm1i refp refn dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac k=4
+x1ieq sp1i 0 sn1i 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 x1iwp sp1i 0 cparasitic c=30f
 x1iwn sn1i 0 cparasitic c=30f
 x1iwyp yp1i 0 cparasitic c=55f

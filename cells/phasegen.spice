@@ -11,7 +11,7 @@ xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng} ad={0.19u*wp} as={0.21u*wp
 xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng={ng} ad={0.19u*wp} as={0.19u*wp} pd={wp+0.38u*ng} ps={wp+0.38u*ng}
 .ends drvnor2
 
-.subckt phasegen clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg dvdd vss
+.subckt phasegen clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq dvdd vss
 
 * clock stop
 * clk reaches only pin A (the pmos next to dvdd), so no node fed from dvdd moves while pd is high
@@ -90,4 +90,10 @@ xpreb preb sleep runlate dvdd vss sg13g2_or2_2
 
 * controller clock
 xclkg clkg sleep stop gclk dvdd vss sg13g2_nor3_2
+
+* summing-node equalizer
+* eq rises once both early phases are low, so the next stage has taken its sample, and falls as soon as
+* the next core phase rises, four stages ahead of the late phase that closes the summing-node switches
+xeqe eqe p1e p2e sleep dvdd vss sg13g2_or3_1
+xeq eq core1 core2 eqe dvdd vss sg13g2_nor3_2
 .ends

@@ -1,6 +1,6 @@
-.subckt stage1 vinip vinin vinqp vinqn outp outn hi li hq lq p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn t55 t65 avdd dvdd vss
+.subckt stage1 vinip vinin vinqp vinqn outp outn hi li hq lq p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb eq pd vbn vbcn vbcp vbp vcmi vcm refp refn t55 t65 avdd dvdd vss
 
-xcore vinip vinin vinqp vinqn outp outn upi upbi dni dnbi zi zbi upq upbq dnq dnbq zq zbq p1 p1b p2 p2b p1e p2e pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn avdd vss stage1_core
+xcore vinip vinin vinqp vinqn outp outn upi upbi dni dnbi zi zbi upq upbq dnq dnbq zq zbq p1 p1b p2 p2b p1e p2e eq pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn avdd vss stage1_core
 
 * comparator input, i pins in p1, q pins in p2
 xmux vinip vinin vinqp vinqn cinp cinn p1 p1b p2 p2b avdd vss inmux

@@ -304,7 +304,7 @@ def main():
         for kind in ("pmos", "nmos"):
             device_rows.append((kind, Row([element(f"{channel}.xsw.{name}") for name in switches[kind]], 0.9)))
     device_rows.append(("pmos", Row([element(f"xota.{name}") for name in ("xpcn", "xpsn", "xpsp", "xpcp")], 0.9)))
-    device_rows.append(("nmos", Row([element(f"xota.{name}") for name in ("xcn", "xinp", "xt", "xinn", "xcp")], 0.9)))
+    device_rows.append(("nmos", Row([element(name) for name in ("xota.xcn", "xota.xinp", "xota.xt", "xeq", "xota.xinn", "xota.xcp")], 0.9)))
     device_rows.append(("pmos", Row([element(name) for name in cmfb if devices[name][0] == "sg13_lv_pmos"], 0.9)))
     device_rows.append(("nmos", Row([element(name) for name in cmfb if devices[name][0] in ("sg13_lv_nmos", "sg13g2_inv_1")], 0.9)))
     cmfb_caps = Row([element(name) for name in cmfb if devices[name][0] == "cap_cmim"], 1.8)
