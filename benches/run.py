@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -19,8 +20,16 @@ def environment():
         sys.exit(f"not run by signoff: {missing} is not set")
 
 
+STEP_SCALES = (1.0, 0.93, 0.87)
+
+
 def simulate(deck_name, env, controller=True, folder=None, control=None, check=True):
-    """Run a deck; control, when given, stands in for its .control block."""
+    """Run a deck; control, when given, stands in for its .control block.
+
+    A run that stops with "timestep too small" is run again with the maximum step of its tran line
+    scaled down, twice at most, and run/attempts.txt records the runs. The stop comes from the XSPICE
+    bridges of the controller and moves with any change of the time points (doc/design_notes.rst).
+    """
     run = pathlib.Path(env["dir"])
     if folder:
         run = run / folder
@@ -38,11 +47,21 @@ def simulate(deck_name, env, controller=True, folder=None, control=None, check=T
     # the levels above the leaf cells use sg13g2 gates that the leaf netlist may lack
     cells = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     deck = [title, f".include {env['header']}", f".include {env['netlist']}", f".include {cells}", rest]
-    (run / "run.sp").write_text("\n".join(deck))
+    deck = "\n".join(deck)
     log = run / "ngspice.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
+    attempts = []
+    for scale in STEP_SCALES:
+        (run / "run.sp").write_text(re.sub(r"^(tran \S+ \S+ \S+ )(\S+)n", lambda m: f"{m.group(1)}{float(m.group(2)) * scale:.4g}n",
+                                           deck, count=1, flags=re.M))
+        with open(log, "w") as out:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=out, stderr=subprocess.STDOUT).returncode
+        text = log.read_text(errors="replace")
+        stop = re.search(r"Timestep too small; time = (\S+)", text)
+        attempts.append(f"max step x{scale}: " + (f"timestep too small at {stop.group(1)} s" if stop else f"exit {status}"))
+        if not stop:
+            break
+        log.rename(run / f"ngspice.{len(attempts)}.log")
+    (run / "attempts.txt").write_text("\n".join(attempts) + "\n")
     if not check:
         return run
     if status != 0 or "error" in text.lower().replace("reltol", ""):

@@ -1,11 +1,10 @@
 """wakeup: release of pd to valid, wrong codes while valid, skew and capture margins."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
 
+import run
 from model import measure
 
 PERIOD = 40e-9
@@ -114,8 +113,11 @@ def figures(wave, vddd):
 
 
 def main():
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    wave = load(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat")
+    env = run.environment()
+    folder = run.simulate("wakeup.sp", env)
+    print(f"runs = {len((folder / 'attempts.txt').read_text().splitlines())}")
+    wave = load(folder / "wakeup.dat")
+    vddd = float(env["vddd"])
     for name, value in figures(wave, vddd).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -1,12 +1,11 @@
 llapipe wakeup: release of pd with slow distinct signals on I and Q
 
-.include cells/stage1_core.spice
-.include cells/stage1.spice
-.include cells/stage2.spice
-.include cells/stage3.spice
-.include cells/flash.spice
-.include cells/llapipe.spice
-.include benches/controller.spice
+.include $ROOT/cells/stage1.spice
+.include $ROOT/cells/stage2.spice
+.include $ROOT/cells/stage3.spice
+.include $ROOT/cells/flash.spice
+.include $ROOT/cells/llapipe.spice
+.include $ROOT/benches/controller.spice
 
 * trtol back to 7 beside the xspice devices, and the whole-circuit tolerance
 .option xtrtol=7 reltol=1e-3 klu
@@ -55,6 +54,6 @@ save v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(d
 tran 50p 2.4u 0 1n uic
 set wr_singlescale
 linearize
-wrdata wakeup.dat v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
+wrdata $RUNDIR/wakeup.dat v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
 .endc
 .end

@@ -38,10 +38,16 @@ sampling                        I samples while clk is high and is held at its f
 latency                         I's sample held at a falling clk edge and Q's sample held at the
                                 next rising edge are registered together on the third rising edge
                                 after that: 3.5 clocks after I's hold and 3 after Q's
-valid                           rises 10 rising clk edges after the later of pd falling and bias_ok
-                                rising (a two-edge synchroniser and a wake count of 8); 0.683 us
-                                after pd falls in sim convert typical, 0.783 us in sim wakeup
-                                typical, where the run starts from the sleep state
+valid                           rises about 3 ns after the 11th rising clk edge after bias_ok
+                                rises: the gated clock starts on the 2nd, the reset synchroniser
+                                releases on the 3rd, and the wake count of 8 ends on the 11th
+                                (counted in the wakeup deck by hand at slow_cold, with bias_ok
+                                saved); 0.703, 0.983 and 0.623 us after pd falls in sim wakeup at
+                                typical, slow_cold and fast_hot, from the sleep state
+over-range                      an input of up to 1.5 times full scale on one channel moves the
+                                other channel's stage-1 residue by at most 10.8 mV input-referred
+                                (half an LSB is 12.5 mV) at every corner, because the stage-1
+                                summing nodes are shorted to each other between the phases
 power-down                      pd high drops valid at once, stops the clock at its first gate and
                                 clamps the bias off
 ==============================  ===================================================================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below is a failing case worked through the plan, with its severity, the fix that the design carries, and the test or run in this project that covers it. Cases 10 to 12 come from a second reading of the plan and the specification, and cases 13 to 20 from a review of the first cut of the whole converter.
+The plan was reviewed before any circuit was designed. Each finding below is a failing case worked through the plan, with its severity, the fix that the design carries, and the test or run in this project that covers it. Cases 10 to 12 come from a second reading of the plan and the specification, cases 13 to 20 from a review of the first cut of the whole converter, and cases 21, 22, 26 and 28 from the review of the whole design (cases 23 to 25 and 27 are taken up separately).
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,23 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - degrades sleep_current margin
      - The preamplifier loads hang from a pmos header that pd opens.
      - sleep at fast_hot.
+   * - 21
+     - The supply detectors divided each supply by 2.62 and compared it with refn through 2 um by 0.5 um pairs, with no hysteresis and high-impedance outputs into the AND gate. With the kit's mismatch at slow_cold, bias_ok never rose at 1.08 V in 2 of 20 draws.
+     - blocks wake-up on part of the silicon
+     - An 8 um by 4 um pair with a 4 um by 4 um mirror and a gain stage, a 1.6 um wide rhigh divider of ratio 2.51, 18 to 26 mV of hysteresis from an NMOS across a divider segment, and an inverter on dvdd into the AND gate (doc/design_notes.rst, supply detector trip spread).
+     - benches/detector.sp over 30 draws at slow_cold and fast_hot, rows detector_fall_high, detector_fall_low, detector_rise_high and detector_hysteresis: falling trips 0.987 to 1.015 V, sigma 3.6 to 5.0 mV at the pin, highest rising trip 1.039 V (sim detector CORNER --samples 30).
+   * - 22
+     - An input 1.5 times full scale on one channel moved the other channel's next stage-1 residue by 14.8 to 39.0 mV. The clipped residue left the summing nodes up to 50 mV apart, and that charge stayed on the OTA gates into the other channel's phase.
+     - degrades function under a blocker
+     - The summing nodes are shorted by an 8 um by 0.5 um NMOS while the new phase eq is high, from the fall of both early phases to the next core phase (doc/design_notes.rst, over-range crosstalk through the summing nodes).
+     - project row stage1_overrange, at most 12.5 mV at every corner, from settling: 9.02, 9.14 and 10.82 mV at typical, slow_cold and fast_hot (sim settling CORNER).
+   * - 26
+     - wakeup at fast_hot stopped with timestep too small at a clock edge. The controller's input bridges had no unknown band, and with a band the clock's 0, x, 1 steps clocked the controller twice an edge.
+     - blocks wakeup and function_corners at fast_hot
+     - Bridge models with a band from 0.3 to 0.7 of vddd in benches/controller.spice, the cosim wrapper holding the clock through an unknown, and a word with an unknown bit counted as wrong. The stop came back on later netlists, so the whole-circuit decks that run the controller are run again with a smaller maximum step when it occurs (doc/design_notes.rst, wake-up transient at fast_hot).
+     - tests/test_cosim.py (one count per clock edge, a decision inside the band reaching the code as unknown) and wakeup at every corner in CI.
+   * - 28
+     - The CMFB preset held the OTA outputs at vcm while the bias started with the phases stopped, so the OTAs pulled vcm to 1.04 V, and the common mode at valid was 55 to 70 mV above vcm at slow_cold.
+     - degrades wake-up margin
+     - The outputs and summing nodes are held only while the phases run, through series switches on p1 or p2, and the preset lasts three phase periods. Four versions were run (doc/design_notes.rst, common mode at valid).
+     - wakeup at every corner prints ota1_cm_v to ota3_cm_v at valid.
