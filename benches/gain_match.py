@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 import residue
+import run
 from model import measure
 
 LEVELS = 4
@@ -49,6 +50,7 @@ def settled(wave, held, vddd):
 
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
+    run.simulate("gain_match.sp", run.environment(), controller=False)
     held = residue.load("gain_match_decisions.dat", ["h1i", "l1i", "h1q", "l1q"])
     found = settled(residue.load("gain_match.dat"), held, vddd)
     gains = {ch: measure.gain(list(found[ch]), list(found[ch].values())) for ch in "iq"}

@@ -1,9 +1,8 @@
 llapipe gain_match: stage-1 residue gain of each channel from four DC levels
 
-.include cells/stage1_core.spice
-.include cells/stage1.spice
-.include cells/stage2.spice
-.include benches/stage1_bench.spice
+.include $ROOT/cells/stage1.spice
+.include $ROOT/cells/stage2.spice
+.include $ROOT/benches/stage1_bench.spice
 
 * reltol 1e-3 moved single residues by up to 0.4 mV, 3e-4 stays within 0.06 mV of 1e-4
 .option klu reltol=3e-4

@@ -56,7 +56,7 @@ def simulate(deck_name, env, controller=True, folder=None, control=None, check=T
         with open(log, "w") as out:
             status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=out, stderr=subprocess.STDOUT).returncode
         text = log.read_text(errors="replace")
-        stop = re.search(r"Timestep too small; time = (\S+)", text)
+        stop = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", text)
         attempts.append(f"max step x{scale}: " + (f"timestep too small at {stop.group(1)} s" if stop else f"exit {status}"))
         if not stop:
             break

@@ -29,20 +29,25 @@ Kind says what was simulated: extracted is the whole circuit from schematics wit
 
 | Row | Limit | typical | slow_cold | fast_hot | Kind | Run |
 |---|---|---|---|---|---|---|
-| function_typical, sndr_db | at least 28 | 30.22 (Q), 30.82 (I) | | | extracted | sim convert typical, 128 words, coherent FFT |
-| active_power, power_mw | at most 2.0 | 1.247 | | | extracted | sim convert typical (avdd 0.933, dvdd 0.314, references 0.005) |
-| model_agreement, sndr_gap_db | at most 1.5 | 0.434 | | | model, extracted | sim convert typical: model 30.655 against 30.221 |
+| function_typical, sndr_db | at least 28 | 30.54 (Q), 30.88 (I) | | | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim convert typical), 128 words, coherent FFT |
+| active_power, power_mw | at most 2.0 | 1.256 | | | extracted | as function_typical (avdd 0.932, dvdd 0.324, references 0.005) |
+| model_agreement, sndr_gap_db | at most 1.5 | 0.007 | | | model, extracted | as function_typical: model 30.533 against 30.539 |
 | sndr_yield, sndr_met mean | at least 0.95 | 1.00 (lowest 29.62 dB) | 1.00 (lowest 29.60 dB) | 1.00 (lowest 29.29 dB) | model | sim model CORNER --samples 200 |
 | sndr_yield_stretch, mean (stretch) | at least 0.95 | 0.975 | 0.945 | 0.675 | model | as sndr_yield |
-| model_typical, sndr_db (project row) | at least 28 | 30.655 | 30.516 | 30.074 | model | make model-guesses, no mismatch |
-| wakeup, wake_us | at most 2.0 | 0.783 | 1.063 | not measured | extracted | sim wakeup typical; slow_cold deck by hand in the corners issue; at fast_hot every run stopped with timestep too small (doc/design_notes.rst) |
-| wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.783 | 1.063 | not measured | extracted | as wakeup |
-| function_corners, code_errors | 0 | 0 of 33 words | 0 of 26 words | not measured | extracted | as wakeup, each channel read from the word registered with valid's edge |
-| stage1_settling, settle_error_mv | at most 6.25 | 0.31 | 5.29 | 1.91 | extracted | settling deck by hand, corners issue; overrange_error_mv 27.0, 14.8 and 39.0 |
-| ota_stability, pm_deg | at least 60 | 82.9 | 76.5 | 82.7 | schematic | sim stability at each corner, corners issue |
-| cmfb_stability, cm_pm_deg | at least 45 | 71.1 | 79.1 | 77.6 | schematic | sim stability at each corner, corners issue |
-| bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | schematic | sim startup at each corner, corners issue |
-| sleep_current, idd_ua | at most 3.0 | 0.076 | 0.003 | 2.49 | extracted | sim sleep at each corner, corners issue |
+| model_typical, sndr_db (project row) | at least 28 | 30.533 | | | model | sign-off run of b946378 in .ci/run on a clean clone (sim model typical, no mismatch) |
+| wakeup, wake_us | at most 2.0 | 0.7025 | 0.9827 | 0.6225 | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim wakeup CORNER) |
+| wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.7025 | 0.9827 | 0.6225 | extracted | as wakeup |
+| function_corners, code_errors | 0 | 0 of 35 words | 0 of 28 words | 0 of 37 words | extracted | as wakeup, each channel read from the word registered with valid's edge |
+| stage1_settling, settle_error_mv | at most 6.25 | 0.358 | 0.882 | 1.529 | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim settling CORNER) |
+| stage1_overrange, overrange_error_mv (project row) | at most 12.5 | 9.02 | 9.14 | 10.82 | extracted | as stage1_settling |
+| ota_stability, pm_deg | at least 60 | 83.0 | 76.6 | 82.8 | schematic | sign-off run of b946378 in .ci/run on a clean clone (sim stability CORNER) |
+| cmfb_stability, cm_pm_deg | at least 45 | 71.1 | 78.9 | 77.6 | schematic | as ota_stability |
+| bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | schematic | sign-off run of b946378 in .ci/run on a clean clone (sim startup CORNER) |
+| sleep_current, idd_ua | at most 3.0 | 0.078 | 0.004 | 2.57 | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim sleep CORNER) |
+| detector_fall_high, fall_max_v (project row) | at most 1.055 | | 1.014 | 1.015 | schematic | sim detector CORNER --samples 30, highest of the draws; the sign-off run of b946378 gave 1.0149 over both corners |
+| detector_fall_low, fall_min_v (project row) | at least 0.95 | | 0.988 | 0.987 | schematic | as detector_fall_high, lowest of the draws |
+| detector_rise_high, rise_max_v (project row) | at most 1.08 | | 1.039 | 1.035 | schematic | as detector_fall_high, highest of the draws |
+| detector_hysteresis, hysteresis_mv (project row) | at least 15 | | 23.1 | 18.5 | schematic | as detector_fall_high, smallest of the draws |
 | channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.563 worst of 30 draws (0.288 without mismatch) | | | extracted | sign-off run of dee38eb in .ci/run on a clean clone; an earlier run with pd released at 5 ns gave 0.188 to 0.467 (doc/design_notes.rst) |
 | controller_bench, failures | 0 | 0 | | | logic | sim controller typical, 640 vectors from the model (doc/controller.rst) |
 | controller_reset, unknown_outputs | 0 | 0 | | | logic | sim controller typical, 996 output reads |
@@ -52,9 +57,9 @@ Kind says what was simulated: extracted is the whole circuit from schematics wit
 
 doc/datasheet.rst holds the same table, the timing, the model's block figures and the plots. The controller's leakage from the fast standard-cell Liberty is 105.24 nW (sim flow), apart from sleep_current.
 
-The convert run also printed the Q sampling skew (19.93 ns from the output tones' phases) and valid 0.683 us after pd fell. The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at slow_cold, 3 at typical) and the OTA output common modes at valid (0.658, 0.669 and 0.654 V at slow_cold, 0.620, 0.614 and 0.604 V at typical). The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled: 0.03 mV at typical and 0.32 mV at slow_cold. The startup runs printed the supply detectors' trip points, 1.005 to 1.036 V (doc/design_notes.rst).
+The convert run printed the Q sampling skew (19.97 ns from the output tones' phases) and valid 0.603 us after pd fell. Its first ngspice run stopped with timestep too small at 227.19 ns and the second, with the maximum step scaled by 0.93, ran to its end (doc/design_notes.rst, wake-up transient at fast_hot). The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at typical and fast_hot, 3 at slow_cold, so the count of 8 is the slowest corner's need plus two) and the OTA output common modes at valid (0.614, 0.610 and 0.601 V at typical, 0.607, 0.618 and 0.620 V at slow_cold, 0.617, 0.613 and 0.600 V at fast_hot), all from the sign-off run of b946378. The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled. The startup runs printed bias_ok 0.183, 0.316 and 0.119 us after the release of pd. The supply detectors are judged by their own bench over 30 mismatch draws (doc/design_notes.rst, supply detector trip spread).
 
-The whole circuit has 1948 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
+The whole circuit has 2065 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
 
 CPU time of one run of each bench, on a machine shared with other runs:
 
