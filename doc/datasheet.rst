@@ -66,26 +66,37 @@ measured there, on the same circuit. Rows that are not met stand on signoff/pend
 =====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
 Row, figure                            Limit           typical          slow_cold       fast_hot        Kind        Run
 =====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
-function_typical, sndr_db              at least 28     30.22 (Q),                                       extracted   sim convert typical, 128 words, coherent FFT
-                                                       30.82 (I)
-active_power, power_mw                 at most 2.0     1.247                                            extracted   sim convert typical (avdd 0.933, dvdd 0.314, refs 0.005)
-model_agreement, sndr_gap_db           at most 1.5     0.434                                            model,      sim convert typical: model 30.655 against 30.221
+function_typical, sndr_db              at least 28     30.54 (Q),                                       extracted   sign-off run of b946378, sim convert typical, 128
+                                                       30.88 (I)                                                    words, coherent FFT
+active_power, power_mw                 at most 2.0     1.256                                            extracted   as function_typical (avdd 0.932, dvdd 0.324, refs
+                                                                                                                    0.005)
+model_agreement, sndr_gap_db           at most 1.5     0.007                                            model,      as function_typical: model 30.533 against 30.539
                                                                                                         extracted
-sndr_yield, sndr_met mean              at least 0.95   1.00, lowest     1.00, lowest    1.00, lowest    model       sim model CORNER --samples 200
-                                                       29.62 dB         29.60 dB        29.29 dB
-sndr_yield_stretch, mean (stretch)     at least 0.95   0.975            0.945           0.675           model       as sndr_yield
-model_typical, sndr_db (project row)   at least 28     30.655           30.516          30.074          model       make model-guesses (no mismatch)
-wakeup, wake_us                        at most 2.0     0.783            1.063           not measured    extracted   sim wakeup typical; slow_cold by hand in the corners
-                                                                                                                    issue; fast_hot stops with timestep too small
-wakeup_stretch, wake_us (stretch)      at most 1.0     0.783            1.063           not measured    extracted   as wakeup
-function_corners, code_errors          0               0 of 33 words    0 of 26 words   not measured    extracted   as wakeup
-stage1_settling, settle_error_mv       at most 6.25    0.31             5.29            1.91            extracted   settling deck by hand, corners issue
-ota_stability, pm_deg                  at least 60     82.9             76.5            82.7            schematic   sim stability at each corner, corners issue
-cmfb_stability, cm_pm_deg              at least 45     71.1             79.1            77.6            schematic   sim stability at each corner, corners issue
-bias_startup, start_us                 at most 1.0     0.217            0.347           0.159           schematic   sim startup at each corner, corners issue
-sleep_current, idd_ua                  at most 3.0     0.076            0.003           2.49            extracted   sim sleep at each corner, corners issue
-channel_gain_match, gain_mismatch_pct  at most 1.0     0.563 worst of                                   extracted   sign-off run of commit dee38eb in .ci/run
-                                                       30 draws
+sndr_yield, sndr_met mean              at least 0.95   1.00, lowest     1.00, lowest    1.00, lowest    model       sign-off run of dd2cf16, sim model CORNER --samples
+                                                       29.68 dB         29.44 dB        28.69 dB                    200
+sndr_yield_stretch, mean (stretch)     at least 0.95   0.950            0.955           0.665           model       as sndr_yield
+model_typical, sndr_db (project row)   at least 28     30.533                                           model       sign-off run of b946378, no mismatch
+wakeup, wake_us                        at most 2.0     0.7025           0.9827          0.6225          extracted   sign-off run of b946378, sim wakeup CORNER from the
+                                                                                                                    sleep state
+wakeup_stretch, wake_us (stretch)      at most 1.0     0.7025           0.9827          0.6225          extracted   as wakeup
+function_corners, code_errors          0               0 of 35 words    0 of 28 words   0 of 37 words   extracted   as wakeup
+stage1_settling, settle_error_mv       at most 6.25    0.358            0.882           1.529           extracted   sign-off run of b946378, sim settling CORNER
+stage1_overrange, overrange_error_mv   at most 12.5    9.02             9.14            10.82           extracted   as stage1_settling
+(project row)
+ota_stability, pm_deg                  at least 60     83.0             76.6            82.8            schematic   sign-off run of b946378, sim stability CORNER
+cmfb_stability, cm_pm_deg              at least 45     71.1             78.9            77.6            schematic   as ota_stability
+bias_startup, start_us                 at most 1.0     0.217            0.347           0.159           schematic   sign-off run of b946378, sim startup CORNER
+sleep_current, idd_ua                  at most 3.0     0.078            0.004           2.57            extracted   sign-off run of b946378, sim sleep CORNER
+detector_fall_high, fall_max_v         at most 1.055                    1.014           1.015           schematic   sim detector CORNER --samples 30, highest of the
+(project row)                                                                                                       draws
+detector_fall_low, fall_min_v          at least 0.95                    0.988           0.987           schematic   as detector_fall_high, lowest
+(project row)
+detector_rise_high, rise_max_v         at most 1.08                     1.039           1.035           schematic   as detector_fall_high, highest
+(project row)
+detector_hysteresis, hysteresis_mv     at least 15                      23.1            18.5            schematic   as detector_fall_high, smallest
+(project row)
+channel_gain_match, gain_mismatch_pct  at most 1.0     0.362 worst of                                   extracted   sign-off run of dd2cf16, sim gain_match typical
+                                                       30 draws                                                     --samples 30
 controller_bench, failures             0               0                                                logic       sim controller typical, 640 vectors from the model
 controller_reset, unknown_outputs      0               0                                                logic       sim controller typical, 996 output reads
 logic_setup_slack, setup_slack_ns      at least 0      14.683                                           flow        sim flow (slow and fast Liberty, 5% derate)

@@ -32,8 +32,8 @@ Kind says what was simulated: extracted is the whole circuit from schematics wit
 | function_typical, sndr_db | at least 28 | 30.54 (Q), 30.88 (I) | | | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim convert typical), 128 words, coherent FFT |
 | active_power, power_mw | at most 2.0 | 1.256 | | | extracted | as function_typical (avdd 0.932, dvdd 0.324, references 0.005) |
 | model_agreement, sndr_gap_db | at most 1.5 | 0.007 | | | model, extracted | as function_typical: model 30.533 against 30.539 |
-| sndr_yield, sndr_met mean | at least 0.95 | 1.00 (lowest 29.62 dB) | 1.00 (lowest 29.60 dB) | 1.00 (lowest 29.29 dB) | model | sim model CORNER --samples 200 |
-| sndr_yield_stretch, mean (stretch) | at least 0.95 | 0.975 | 0.945 | 0.675 | model | as sndr_yield |
+| sndr_yield, sndr_met mean | at least 0.95 | 1.00 (lowest 29.68 dB) | 1.00 (lowest 29.44 dB) | 1.00 (lowest 28.69 dB) | model | sign-off run of dd2cf16 in .ci/run on a clean clone (sim model CORNER --samples 200) |
+| sndr_yield_stretch, mean (stretch) | at least 0.95 | 0.950 | 0.955 | 0.665 | model | as sndr_yield |
 | model_typical, sndr_db (project row) | at least 28 | 30.533 | | | model | sign-off run of b946378 in .ci/run on a clean clone (sim model typical, no mismatch) |
 | wakeup, wake_us | at most 2.0 | 0.7025 | 0.9827 | 0.6225 | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim wakeup CORNER) |
 | wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.7025 | 0.9827 | 0.6225 | extracted | as wakeup |
@@ -48,7 +48,7 @@ Kind says what was simulated: extracted is the whole circuit from schematics wit
 | detector_fall_low, fall_min_v (project row) | at least 0.95 | | 0.988 | 0.987 | schematic | as detector_fall_high, lowest of the draws |
 | detector_rise_high, rise_max_v (project row) | at most 1.08 | | 1.039 | 1.035 | schematic | as detector_fall_high, highest of the draws |
 | detector_hysteresis, hysteresis_mv (project row) | at least 15 | | 23.1 | 18.5 | schematic | as detector_fall_high, smallest of the draws |
-| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.563 worst of 30 draws (0.288 without mismatch) | | | extracted | sign-off run of dee38eb in .ci/run on a clean clone; an earlier run with pd released at 5 ns gave 0.188 to 0.467 (doc/design_notes.rst) |
+| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.362 worst of 30 draws | | | extracted | sign-off run of dd2cf16 in .ci/run on a clean clone; one draw ran on its second ngspice run |
 | controller_bench, failures | 0 | 0 | | | logic | sim controller typical, 640 vectors from the model (doc/controller.rst) |
 | controller_reset, unknown_outputs | 0 | 0 | | | logic | sim controller typical, 996 output reads |
 | logic_setup_slack, setup_slack_ns | at least 0 | 14.683 | | | flow | sim flow, slow and fast Liberty, 5% derate (doc/flow.rst) |
@@ -66,12 +66,14 @@ CPU time of one run of each bench, on a machine shared with other runs:
 | Bench | Plan | Measured | Run |
 |---|---|---|---|
 | convert | 45 min | about 47 min | sim convert typical |
-| wakeup | 12 min | 28 to 30 min with trtol at 1, 12 to 16 min with xtrtol=7 | wakeup deck by hand at typical and slow_cold, both settings |
+| wakeup | 12 min | 12 to 16 min with xtrtol=7, and once more where ngspice stops with timestep too small (benches/run.py) | wakeup deck by hand at typical and slow_cold |
 | settling | 1 to 3 min | 12 to 15 min | settling deck by hand at each corner |
-| gain_match | 1 min | 4.1 min | gain_match deck by hand, one run without mismatch |
+| gain_match | 1 min | 4.1 min, and once more where ngspice stops with timestep too small (3 of 30 draws in the sign-off run of b946378) | gain_match deck by hand, one run without mismatch |
 | sleep | 1 to 3 min | 1.7 min | sim sleep typical |
 | stability, startup | 1 to 3 min | under 0.5 min each | sim stability typical, sim startup typical |
 | model | a few CPU-seconds a draw | about 12 s a draw: 2406 s of user time over 201 runs at fast_hot and 2342 s at typical, eight at a time; of one draw at typical, 3.4 s stage deck, 4 to 6 s comparator deck and 0.8 s sharing deck, the rest their first operating points and ngspice's start | sim model fast_hot and typical, --samples 200 |
+
+A clean-clone .ci/run of dd2cf16 on 8 cores ended in SIGNOFF PASS after 3230 s of wall time and 406 CPU-minutes (user 24002 s and system 368 s, /usr/bin/time), so the budget of 200 CPU-minutes for a machine of 2 cores is not met (signoff/pending). The run of b946378 before it took 3364 s and 425 CPU-minutes and ended in SIGNOFF FAIL on three gain_match draws and one model draw (doc/design_notes.rst).
 
 ## Tools
 
