@@ -46,7 +46,7 @@ def vector_count():
 
 
 def main(run):
-    bench = simulate(run, "bench", ROOT / "benches/controller_tb.sv", [f"+vectors={VECTORS}"])
+    bench = simulate(run, "bench", ROOT / "tests/controller_tb.sv", [f"+vectors={VECTORS}"])
     require(bench, "bench", ("samples", "checks", "failures", "wake_clocks"))
     samples = vector_count()
     if bench["samples"] != samples:
@@ -55,7 +55,7 @@ def main(run):
     if bench["checks"] < 3 * samples:
         sys.exit(f"bench: {bench['checks']} checks, fewer than three for each of {samples} vectors")
 
-    reset = simulate(run, "reset", ROOT / "benches/controller_reset_tb.sv")
+    reset = simulate(run, "reset", ROOT / "tests/controller_reset_tb.sv")
     require(reset, "reset", ("checks", "unknown_outputs"))
     if reset["checks"] == 0:
         sys.exit("reset: no output was checked")

@@ -1,8 +1,11 @@
-* bridges of every deck that runs the controller
+* bridges and cosim model of every deck that runs the controller
 * the input band keeps a slowly moving node from flipping the bridge between newton iterations,
 * which d_cosim cannot take back; the cosim wrapper holds the clock's last level through the band
 .model bridge_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=500p t_fall=500p)
+
+* controller in icarus, its outputs 2 ns after the clock edge, clear of the phase edges
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
 
 .subckt controller_tb clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd vss
 

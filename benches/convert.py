@@ -5,20 +5,38 @@ import sys
 import numpy as np
 
 import error_model
+import residue
 import run
-from model import measure
+from model import measure, pipeline
 
 N = 128
 CYCLES = 13
 PERIOD = 40e-9
 SKEW_NS = 20.0
-COLUMNS = ["clk", "pd", "valid"] + [f"di{k}" for k in range(5)] + [f"dq{k}" for k in range(5)] + \
+# clocks from a channel's held sample to the falling clk edge where its code is read
+LATENCY = {"i": 4.0, "q": 3.5}
+SAMPLING_PHASE = {"i": "p1e", "q": "p2e"}
+COLUMNS = ["clk", "pd", "valid", "p1e", "p2e"] + [f"di{k}" for k in range(5)] + [f"dq{k}" for k in range(5)] + \
           ["iavdd", "idvdd", "irefp", "irefn"]
 
 
 def codes(wave, prefix, times, vddd):
     bits = [np.interp(times, wave["t"], wave[f"{prefix}{k}"]) > vddd / 2 for k in range(5)]
     return sum(bit.astype(int) << k for k, bit in enumerate(bits))
+
+
+def instants(wave, times, vddd):
+    """Each code's sampling instant: the falling edge of its channel's early phase, one latency
+    before the code is read."""
+    found = {}
+    for channel, phase in SAMPLING_PHASE.items():
+        edges = residue.falling_edges(wave["t"], wave[phase], vddd / 2)
+        wanted = times - LATENCY[channel] * PERIOD
+        nearest = np.abs(edges[None, :] - wanted[:, None]).argmin(axis=1)
+        if np.any(np.abs(edges[nearest] - wanted) > PERIOD / 4):
+            raise measure.RecordError(f"{phase}: no falling edge within a quarter clock of a sampling instant")
+        found[channel] = edges[nearest]
+    return found
 
 
 def main():
@@ -57,10 +75,20 @@ def main():
     print(f"power_ref_mw = {reference * 1e3:.4f}")
     print(f"valid_us = {(ready - 40e-9) * 1e6:.4f}")
 
-    # the error model at the same corner and draw, for model_agreement
-    _, model = error_model.simulate(env, prefix="model_")
-    print(f"model_sndr_db = {min(model.values()):.3f}")
-    print(f"sndr_gap_db = {abs(min(model.values()) - worst):.3f}")
+    # the error model at the same corner and draw, on the instants that this run sampled, without noise
+    sampled = instants(wave, times, vddd)
+    np.savetxt(folder / "instants.txt", np.column_stack([sampled["i"], sampled["q"]]), fmt="%.6e",
+               header="sampling instants of i and q (s), the falling edges of p1e and p2e")
+    params, model = error_model.simulate(env, prefix="model_", instants=sampled)
+    vin = pipeline.sine_at(sampled, CYCLES / (N * PERIOD), vref=float(env["vrefp"]) - float(env["vrefn"]))
+    gap = {channel: abs(model[channel] - sndr[channel]) for channel in pipeline.CHANNELS}
+    print(f"model_sndr_i_db = {model['i']:.3f}")
+    print(f"model_sndr_q_db = {model['q']:.3f}")
+    for channel, record in (("i", di), ("q", dq)):
+        differ = pipeline.convert_channel(params, channel, vin[channel]).codes != record
+        print(f"model_codes_differing_{channel} = {int(np.count_nonzero(differ))}")
+    print(f"sndr_gap_db = {max(gap.values()):.3f}")
+    print(f"cpu_s = {run.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -38,15 +38,14 @@ rpd pds pd 50
 
 xdut vinip vinin vinqp vinqn refp refn clk pd h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q clkg bias_ok avdd dvdd 0 llapipe
 
-* controller, its outputs 2 ns after the clock edge, clear of the phase edges
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
+* controller
 xctl clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb
 
 .control
-save v(clk) v(pd) v(valid) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
+save v(clk) v(pd) v(valid) v(xdut.p1e) v(xdut.p2e) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
 tran 50p 6.2u 0 1n uic
 set wr_singlescale
 linearize
-wrdata $RUNDIR/convert.dat v(clk) v(pd) v(valid) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
+wrdata $RUNDIR/convert.dat v(clk) v(pd) v(valid) v(xdut.p1e) v(xdut.p2e) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
 .endc
 .end

@@ -63,8 +63,9 @@ def nodesets(solution):
 SWEEP_START = -0.35
 
 
-def simulate(env, prefix=""):
-    """The three block decks in subfolders of the run, then the model's parameters and SNDR."""
+def simulate(env, prefix="", instants=None):
+    """The three block decks in subfolders of the run, then the model's parameters and SNDR. With the
+    sampling instants of a transistor run, the sine is converted at those instants without noise."""
     operating_point(env, "model", prefix + "stages", ["option itl1=400", "option noopiter"])
     stages = run.simulate("model.sp", env, controller=False, folder=prefix + "stages")
     operating_point(env, "model_comparators", prefix + "comparators", ["option noopiter", "option itl1=400"],
@@ -74,6 +75,8 @@ def simulate(env, prefix=""):
     sharing = run.simulate("model_sharing.sp", env, controller=False, folder=prefix + "sharing")
     params = blocks.parameters(stages, comparators, sharing, setting("TEMP"))
     full_scale = float(env["vrefp"]) - float(env["vrefn"])
+    if instants is not None:
+        return params, pipeline.sndr_db(params, full_scale=full_scale, instants=instants)
     return params, pipeline.sndr_db(params, seed=noise_seed(), full_scale=full_scale)
 
 

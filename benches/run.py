@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -18,6 +19,15 @@ def environment():
                 ("dir", "header", "netlist", "corner", "vdd", "vddd", "vrefp", "vrefn", "vcm")}
     except KeyError as missing:
         sys.exit(f"not run by signoff: {missing} is not set")
+
+
+def expand(text, run, controller=None):
+    """Project files included through $ROOT are read into the deck, so that $ROOT inside them is
+    replaced too (the controller's cosim model names its build)."""
+    text = re.sub(r"^\.include \$ROOT/(\S+)$", lambda m: (ROOT / m.group(1)).read_text(), text, flags=re.M)
+    if controller is not None:
+        text = text.replace("$ROOT/build/rtl/controller", str(controller))
+    return text.replace("$ROOT", str(ROOT)).replace("$RUNDIR", str(run))
 
 
 STEP_SCALES = (1.0, 0.93, 0.87)
@@ -39,7 +49,7 @@ def simulate(deck_name, env, controller=True, folder=None, control=None, check=T
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
     (run / ".spiceinit").write_text("\n".join(init) + "\n")
-    body = (ROOT / "benches" / deck_name).read_text().replace("$ROOT", str(ROOT)).replace("$RUNDIR", str(run))
+    body = expand((ROOT / "benches" / deck_name).read_text(), run)
     if control is not None:
         start, end = body.index(".control"), body.index(".endc")
         body = body[:start] + ".control\n" + control.strip() + "\n" + body[end:]
@@ -68,6 +78,15 @@ def simulate(deck_name, env, controller=True, folder=None, control=None, check=T
         bad = [line for line in text.splitlines() if "error" in line.lower()][:5]
         sys.exit(f"ngspice failed ({status}): " + " | ".join(bad))
     return run
+
+
+def cpu_seconds():
+    """User and system time of this process and every ngspice run it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def table(path, columns):

@@ -5,7 +5,8 @@ llapipe settling: stage-1 residue at the end of its phase against its settled va
 .include cells/stage2.spice
 .include benches/stage1_bench.spice
 
-.option klu
+* reltol 3e-4 keeps residues within 0.06 mV of 1e-4 (gain_match)
+.option klu reltol=3e-4
 .param tper=40n trel=20n tstep=160n tstart=600n
 .param vx=0.39 vo=0.6
 

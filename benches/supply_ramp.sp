@@ -20,7 +20,6 @@ xbias pd refn vbn vbcn vbcp vbp vcmi bias_ok avdd dvdd 0 bias
 xph clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq dvdd 0 phasegen
 
 * controller with every decision low, outputs 2 ns after the clock edge as in the whole-circuit decks
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
 xctl clkg pd bias_ok 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb
 
 .control

@@ -120,6 +120,7 @@ def main():
     vddd = float(env["vddd"])
     for name, value in figures(wave, vddd).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {run.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

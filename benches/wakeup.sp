@@ -45,13 +45,13 @@ xdut vinip vinin vinqp vinqn refp refn clk pd h1i l1i h2i l2i h3i l3i f0i f1i f2
 .ic v(xdut.xs2.xcmfb.actl)={vdd} v(xdut.xs2.xcmfb.bctl)={vdd} v(xdut.xs2.vcmfb)={vdd}
 .ic v(xdut.xs3.xcmfb.actl)={vdd} v(xdut.xs3.xcmfb.bctl)={vdd} v(xdut.xs3.vcmfb)={vdd}
 
-* controller, its outputs 2 ns after the clock edge, clear of the phase edges
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller"] delay=2n
+* controller
 xctl clkg pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb
 
 .control
 save v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-tran 50p 2.4u 0 1n uic
+* 1.7 us after the release: valid by 1.0 us, then the 16 words that wakeup.py needs
+tran 50p 2.0u 0 1n uic
 set wr_singlescale
 linearize
 wrdata $RUNDIR/wakeup.dat v(clk) v(pd) v(valid) v(clkg) v(di0) v(di1) v(di2) v(di3) v(di4) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(vinip) v(vinin) v(vinqp) v(vinqn) v(xdut.p1e) v(xdut.p2e) v(h1i) v(l1i) v(h2i) v(l2i) v(h3i) v(l3i) v(f0i) v(f1i) v(f2i) v(h1q) v(l1q) v(h2q) v(l2q) v(h3q) v(l3q) v(f0q) v(f1q) v(f2q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)

@@ -32,7 +32,7 @@ tests/test_vectors.py regenerates the file and requires it to equal the committe
 Self-checking testbench
 -----------------------
 
-benches/controller_tb.sv streams the vectors without a break and wraps around at the end of the file. Sample k is taken on I at F(k) and on Q at R(k+1), where R(k) is the k-th rising clock edge and F(k) the falling edge after it. Each decision changes 2 ns after the edge opposite to its capture edge, which leaves 18 ns of setup and 22 ns of hold at a 40 ns clock.
+tests/controller_tb.sv streams the vectors without a break and wraps around at the end of the file. Sample k is taken on I at F(k) and on Q at R(k+1), where R(k) is the k-th rising clock edge and F(k) the falling edge after it. Each decision changes 2 ns after the edge opposite to its capture edge, which leaves 18 ns of setup and 22 ns of hold at a 40 ns clock.
 
 ===========  ===========  ===============  ===========  ===============
 Decision     I captured   I changes        Q captured   Q changes
@@ -66,7 +66,7 @@ Every pd and bias_ok change is placed a quarter clock after a rising edge, so th
 Reset test
 ----------
 
-benches/controller_reset_tb.sv holds two controllers. The first powers up with pd high. The second powers up with pd low and bias_ok low, which stands for a supply ramp with pd tied low. Every register starts unknown and every decision is unknown while its controller is held in reset, and random otherwise. From the first assertion of each controller's asynchronous reset on, di, dq and valid are read 10 ns after every clock edge, and each read that holds an x or z bit counts as one unknown output. The sequence releases the bias, drops bias_ok for 3 clocks while awake, and then takes both controllers through a power-down with bias_ok following pd. The test stops with an error if valid never rose on either controller.
+tests/controller_reset_tb.sv holds two controllers. The first powers up with pd high. The second powers up with pd low and bias_ok low, which stands for a supply ramp with pd tied low. Every register starts unknown and every decision is unknown while its controller is held in reset, and random otherwise. From the first assertion of each controller's asynchronous reset on, di, dq and valid are read 10 ns after every clock edge, and each read that holds an x or z bit counts as one unknown output. The sequence releases the bias, drops bias_ok for 3 clocks while awake, and then takes both controllers through a power-down with bias_ok following pd. The test stops with an error if valid never rose on either controller.
 
 Bench command
 -------------

@@ -147,11 +147,22 @@ def test_inputs(n=128, cycles=13, dbfs=-1.0, vref=0.4):
     return amplitude * np.sin(phase), amplitude * np.cos(phase)
 
 
-def sndr_db(params, seed=None, full_scale=0.4, n=128, cycles=13):
+def sine_at(instants, frequency, dbfs=-1.0, vref=0.4):
+    """The test sine on I and its cosine on Q, read at each channel's own sampling instants (s)."""
+    amplitude = vref * 10 ** (dbfs / 20)
+    return {"i": amplitude * np.sin(2 * np.pi * frequency * np.asarray(instants["i"], dtype=float)),
+            "q": amplitude * np.cos(2 * np.pi * frequency * np.asarray(instants["q"], dtype=float))}
+
+
+def sndr_db(params, seed=None, full_scale=0.4, n=128, cycles=13, instants=None, period=40e-9):
     """SNDR of each channel for the test sine, its amplitude set from the nominal reference as in the
-    transistor bench; noise is drawn only when a seed is given."""
+    transistor bench; noise is drawn only when a seed is given. With instants, each channel converts
+    the sine at the times the transistor run sampled it instead of the ideal ones."""
     validate(params)
     rng = None if seed is None else np.random.default_rng(seed)
-    vin = dict(zip(CHANNELS, test_inputs(n, cycles, vref=full_scale)))
+    if instants is None:
+        vin = dict(zip(CHANNELS, test_inputs(n, cycles, vref=full_scale)))
+    else:
+        vin = sine_at(instants, cycles / (n * period), vref=full_scale)
     return {channel: measure.sndr_db(convert_channel(params, channel, vin[channel], rng).codes, cycles)
             for channel in CHANNELS}

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import run as run_deck  # noqa: E402
 import wakeup  # noqa: E402
 
 VDD = 1.2
@@ -17,6 +18,8 @@ RELEASE = 100e-9
 EDGE = 2e-9
 BAND = 800e-9 + EDGE
 SWAP = 1.2e-6
+# output delay of the cosim model in benches/controller.spice
+DELAY = 2e-9
 COLUMNS = ["valid"] + [f"di{k}" for k in range(5)] + [f"dq{k}" for k in range(5)]
 
 
@@ -34,7 +37,7 @@ def wave(tmp_path_factory):
     sources = [str(ROOT / "rtl/controller.sv"), str(ROOT / "benches/controller_cosim.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(controller), *sources], check=True)
     deck = (ROOT / "tests/cases/controller_cosim.sp").read_text()
-    deck = deck.replace("$ROOT", str(ROOT)).replace("$RUNDIR", str(run)).replace("$CONTROLLER", str(controller))
+    deck = run_deck.expand(deck, run, controller)
     (run / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
@@ -62,9 +65,9 @@ def test_valid_after_exactly_the_wake_count(wave):
     # two reset flops, then the count, then the valid register: each slow clock edge must count once
     edge = rising_edge(wake_clocks() + 2)
     assert read(wave, edge - 1e-9)[0] is False
-    assert read(wave, edge + 3e-9)[0] is True
+    assert read(wave, edge + DELAY + 3e-9)[0] is True
     risen = wave["t"][np.flatnonzero(wave["valid"] > VDD / 2)[0]]
-    assert edge < risen < edge + 2e-9
+    assert edge + DELAY < risen < edge + DELAY + 2e-9
 
 
 def test_codes_of_each_channel(wave):

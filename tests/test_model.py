@@ -1,12 +1,19 @@
 import copy
+import pathlib
+import sys
 
 import numpy as np
 import pytest
 
 from model import blocks, measure, pipeline
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import convert  # noqa: E402
+
 VREF = 0.4
 N, CYCLES = 128, 13
+PERIOD = 40e-9
 
 
 def quantizer(vin, vref=VREF):
@@ -162,3 +169,36 @@ def test_thresholds_from_the_sweep(tmp_path):
     save()
     with pytest.raises(blocks.RecordError, match="column 5: 2 rising"):
         blocks.thresholds(tmp_path, tmp_path)
+
+
+def test_ideal_pipeline_at_measured_instants_gives_an_ideal_quantizer_codes():
+    table = np.loadtxt(ROOT / "tests/cases/convert_instants.txt")
+    instants = {"i": table[:, 0], "q": table[:, 1]}
+    vin = pipeline.sine_at(instants, CYCLES / (N * PERIOD), vref=VREF)
+    params = pipeline.ideal(VREF)
+    sndr = pipeline.sndr_db(params, instants=instants)
+    for channel in pipeline.CHANNELS:
+        expected = quantizer(vin[channel])
+        assert np.array_equal(pipeline.convert_channel(params, channel, vin[channel]).codes, expected)
+        assert sndr[channel] == measure.sndr_db(expected, CYCLES)
+
+
+def test_sampling_phase_alone_moves_an_ideal_quantizer_sndr():
+    # half a dB between phases 0 to 20 ns, as much as the agreement row has to resolve
+    params = pipeline.ideal(VREF)
+    sndr = [pipeline.sndr_db(params, instants={channel: PERIOD * np.arange(N) + delay * 1e-9
+                                               for channel in pipeline.CHANNELS})["i"] for delay in range(21)]
+    assert max(sndr) - min(sndr) > 0.5
+
+
+def test_sampling_instants_follow_the_latency():
+    t = np.arange(0, 2e-6, 0.05e-9)
+    phase = (t % PERIOD) / PERIOD
+    wave = {"t": t,
+            "p1e": np.where((phase > 0.01) & (phase < 0.5), 1.2, 0.0),
+            "p2e": np.where(phase > 0.51, 1.2, 0.0)}
+    times = 20 * PERIOD + PERIOD / 2 + PERIOD * np.arange(8)
+    found = convert.instants(wave, times, 1.2)
+    assert np.allclose(found["i"], times - convert.LATENCY["i"] * PERIOD, atol=0.1e-9)
+    assert np.allclose(found["q"], np.round(found["q"] / PERIOD) * PERIOD, atol=0.1e-9)
+    assert np.all(found["q"] > found["i"])

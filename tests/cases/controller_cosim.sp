@@ -31,7 +31,6 @@ vf1q f1q 0 {vddd}
 vf2q f2q 0 {vddd}
 vdvdd dvdd 0 {vddd}
 
-.model controller d_cosim simulation="ivlng" sim_args=["$CONTROLLER"] delay=100p
 xctl clk pd bias_ok h1i l1i h2i l2i h3i l3i f0i f1i f2i h1q l1q h2q l2q h3q l3q f0q f1q f2q di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb
 
 .control
