@@ -30,7 +30,7 @@ ibias avdd vbn 10u
 xbias vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * phases with the rest of the converter as load
-xphase clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq dvdd 0 phasegen
+xphase clk pd dvdd p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq dvdd 0 phasegen
 xlp1 p1 0 cparasitic c=0.55p
 xlp1b p1b 0 cparasitic c=0.55p
 xlp2 p2 0 cparasitic c=0.55p

@@ -107,6 +107,7 @@ set wr_vecnames
 option numdgt=9
 
 * channel i amplifies
+save v(r1p) v(r1n) v(xs1.sump) v(xs1.sumn) v(o1p) v(o1n) i(va1p) v(r2p) v(r2n) v(s2p) v(s2n) v(o2p) v(o2n) i(va2p) v(r3p) v(r3n) v(s3p) v(s3n) v(o3p) v(o3n) i(va3p)
 alter @va1p[acmag]=1
 alter @va1n[acmag]=1
 alter @va2p[acmag]=1
@@ -115,6 +116,7 @@ alter @va3p[acmag]=1
 alter @va3n[acmag]=1
 ac lin 1 10k 10k
 wrdata $RUNDIR/dac_i.dat v(r1p,r1n) v(xs1.sump,xs1.sumn) v(o1p,o1n) i(va1p) v(r2p,r2n) v(s2p,s2n) v(o2p,o2n) i(va2p) v(r3p,r3n) v(s3p,s3n) v(o3p,o3n) i(va3p)
+save onoise_spectrum inoise_spectrum onoise_total inoise_total
 noise v(o1p,o1n) va1p dec 10 1e4 1e10
 print onoise_total > $RUNDIR/noise1.txt
 noise v(o2p,o2n) va2p dec 10 1e4 1e10
@@ -127,6 +129,7 @@ alter @va2p[acmag]=0
 alter @va2n[acmag]=0
 alter @va3p[acmag]=0
 alter @va3n[acmag]=0
+save v(xs1.sump) v(xs1.sumn) v(o1p) v(o1n) v(s2p) v(s2n) v(o2p) v(o2n) v(s3p) v(s3n) v(o3p) v(o3n)
 alter @ia1p[acmag]=1u
 alter @ia1n[acmag]=1u
 alter @ia2p[acmag]=1u
@@ -135,12 +138,14 @@ alter @ia3p[acmag]=1u
 alter @ia3n[acmag]=1u
 ac lin 1 10k 10k
 wrdata $RUNDIR/out_i.dat v(xs1.sump,xs1.sumn) v(o1p,o1n) v(s2p,s2n) v(o2p,o2n) v(s3p,s3n) v(o3p,o3n)
-dc vtarget 0 -0.45 -0.01
+save v(refp) v(refn) v(o1p) v(o1n) v(xs1.sump) v(xs1.sumn) v(o2p) v(o2n) v(s2p) v(s2n) v(o3p) v(o3n) v(s3p) v(s3n)
+dc vtarget 0 -0.45 -0.05
 wrdata $RUNDIR/ota_low.dat v(refp,refn) v(o1p,o1n) v(xs1.sump,xs1.sumn) v(o2p,o2n) v(s2p,s2n) v(o3p,o3n) v(s3p,s3n)
-dc vtarget 0 0.45 0.01
+dc vtarget 0 0.45 0.05
 wrdata $RUNDIR/ota_high.dat v(refp,refn) v(o1p,o1n) v(xs1.sump,xs1.sumn) v(o2p,o2n) v(s2p,s2n) v(o3p,o3n) v(s3p,s3n)
 
 * channel q amplifies
+save v(xs1.sump) v(xs1.sumn) v(o1p) v(o1n) v(s2p) v(s2n) v(o2p) v(o2n) v(s3p) v(s3n) v(o3p) v(o3n)
 alter vswap dc=1
 ac lin 1 10k 10k
 wrdata $RUNDIR/out_q.dat v(xs1.sump,xs1.sumn) v(o1p,o1n) v(s2p,s2n) v(o2p,o2n) v(s3p,s3n) v(o3p,o3n)
@@ -150,6 +155,7 @@ alter @ia2p[acmag]=0
 alter @ia2n[acmag]=0
 alter @ia3p[acmag]=0
 alter @ia3n[acmag]=0
+save v(r1p) v(r1n) v(xs1.sump) v(xs1.sumn) v(o1p) v(o1n) i(va1p) v(r2p) v(r2n) v(s2p) v(s2n) v(o2p) v(o2n) i(va2p) v(r3p) v(r3n) v(s3p) v(s3n) v(o3p) v(o3n) i(va3p)
 alter @va1p[acmag]=1
 alter @va1n[acmag]=1
 alter @va2p[acmag]=1
@@ -158,6 +164,6 @@ alter @va3p[acmag]=1
 alter @va3n[acmag]=1
 ac lin 1 10k 10k
 wrdata $RUNDIR/dac_q.dat v(r1p,r1n) v(xs1.sump,xs1.sumn) v(o1p,o1n) i(va1p) v(r2p,r2n) v(s2p,s2n) v(o2p,o2n) i(va2p) v(r3p,r3n) v(s3p,s3n) v(o3p,o3n) i(va3p)
-echo model_deck_done
+echo model_done
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Parameters of the error model from the records of the block deck (benches/model.sp).
+"""Parameters of the error model from the records of its block decks (benches/model.sp and
+benches/model_comparators.sp).
 
 The stage networks run at 10 kHz with the loop closed. Two excitations give the capacitor ratios.
 With the reference driven (vdac), charge at the summing node gives
@@ -73,6 +74,18 @@ def ratios(dac, out):
     return stages
 
 
+def resample(x, y, step=0.01):
+    """Cubic Hermite interpolation of a smooth curve onto a grid of the given step, with slopes from
+    second-order differences, so that the servo sweep can take coarse steps."""
+    fine = np.linspace(x[0], x[-1], int(round((x[-1] - x[0]) / step)) + 1)
+    slope = np.gradient(y, x, edge_order=2)
+    k = np.clip(np.searchsorted(x, fine, side="right") - 1, 0, x.size - 2)
+    h = x[k + 1] - x[k]
+    t = (fine - x[k]) / h
+    return fine, ((2 * t**3 - 3 * t**2 + 1) * y[k] + (t**3 - 2 * t**2 + t) * h * slope[k]
+                  + (3 * t**2 - 2 * t**3) * y[k + 1] + (t**3 - t**2) * h * slope[k + 1])
+
+
 def amplifier_curves(low, high):
     """The OTA's static input against its output for each stage, from the two servo sweeps, each
     started at zero so that the servo stays on its working branch."""
@@ -84,35 +97,56 @@ def amplifier_curves(low, high):
         vout, vx = vout[order], vx[order]
         if np.any(np.diff(vout) <= 0):
             raise RecordError(f"stage {k + 1}: output not rising along the servo sweep")
+        vout, vx = resample(vout, vx)
         curves.append((vout.tolist(), vx.tolist()))
     return curves
 
 
-def thresholds(folder, sharing_folder):
-    """Each comparator's threshold at its held sample: the input at which its preamplifier's output
-    difference crosses zero, rising, in the dc sweep, divided by the charge-sharing ratio that scales
-    the held sample onto the preamplifier gates, measured on one more comparator of the same cell."""
+COMPARATORS = 9
+# servo swing in model_comparators.sp
+SERVO_LIMIT = 0.35
+
+
+def gate_thresholds(folder):
+    """Each comparator's threshold at its preamplifier gates: the input that the servo found for equal
+    preamplifier outputs. A servo at its limit means a preamplifier that does not trip within the
+    swing, which is wider than any held sample, so the limit stands as the threshold."""
+    data = read(pathlib.Path(folder) / "preamp.dat", 1 + 2 * COMPARATORS)
+    found, residual = data[0, 1:1 + COMPARATORS], data[0, 1 + COMPARATORS:]
+    gates = []
+    for k, (at_gates, left) in enumerate(zip(found, residual)):
+        if abs(left) > 1e-3:
+            if abs(at_gates) < 0.95 * SERVO_LIMIT:
+                raise RecordError(f"preamp.dat comparator {k + 1}: outputs {left * 1e3:.2f} mV apart at the servo's point")
+            at_gates = np.sign(at_gates) * SERVO_LIMIT
+        gates.append(float(at_gates))
+    return gates
+
+
+def sharing(folder):
+    """Charge-sharing ratio of each comparator and channel: the held node's swing with its own connect
+    switch closed over its swing with both open."""
     folder = pathlib.Path(folder)
-    data = read(folder / "thresholds.dat", 10)
-    held, shared = phasors(pathlib.Path(sharing_folder) / "sharing.dat", 2)
-    sharing = abs(shared / held)
-    if not 0.2 < sharing < 1:
-        raise RecordError(f"charge-sharing ratio {sharing:.3f} outside 0.2 to 1")
-    vin = data[:, 0]
-    found = []
-    for k in range(1, 10):
-        v = data[:, k]
-        edges = np.flatnonzero((v[:-1] <= 0) & (v[1:] > 0))
-        if edges.size == 0 and (np.all(v < 0) or np.all(v > 0)):
-            # no trip inside the sweep, which spans more than any held sample: the sweep's end
-            at_gates = vin[-1] if v[0] < 0 else vin[0]
-        elif edges.size != 1:
-            raise RecordError(f"thresholds.dat column {k}: {edges.size} rising zero crossings, need one")
-        else:
-            j = edges[0]
-            at_gates = vin[j] - v[j] * (vin[j + 1] - vin[j]) / (v[j + 1] - v[j])
-        found.append(float(at_gates / sharing))
-    return found
+    held = phasors(folder / "held.dat", 2 * COMPARATORS)
+    ratios = {}
+    for channel, shared, alone in (("i", phasors(folder / "shared_i.dat", COMPARATORS), held[:COMPARATORS]),
+                                   ("q", phasors(folder / "shared_q.dat", COMPARATORS), held[COMPARATORS:])):
+        if np.any(alone == 0):
+            raise RecordError(f"held.dat: no response on channel {channel}")
+        ratio = np.abs(shared / alone)
+        if np.any((ratio <= 0.2) | (ratio >= 1)):
+            raise RecordError(f"charge-sharing ratio of channel {channel} outside 0.2 to 1: {ratio.round(3).tolist()}")
+        ratios[channel] = ratio.tolist()
+    return ratios
+
+
+def thresholds(folder):
+    """Each comparator's threshold at the held sample of each channel: the threshold at the gates
+    divided by that channel's charge-sharing ratio."""
+    gates = gate_thresholds(folder)
+    ratios = sharing(folder)
+    return {channel: [at_gates / ratio for at_gates, ratio in zip(gates, ratios[channel])]
+            for channel in pipeline.CHANNELS}
 
 
 def noise(path):
@@ -123,22 +157,23 @@ def noise(path):
     raise RecordError(f"{pathlib.Path(path).name}: no onoise_total")
 
 
-def parameters(folder, comparators, sharing, temperature_c):
-    """The model's parameters of one draw from the records of the stage, comparator and sharing decks."""
+def parameters(folder, comparators, temperature_c):
+    """The model's parameters of one draw from the records of the stage and comparator decks."""
     folder = pathlib.Path(folder)
     vref = float(read(folder / "ota_low.dat", 2 + 2 * STAGE_NODES)[0, 1])
     channel_ratios = {channel: ratios(phasors(folder / f"dac_{channel}.dat", 12),
                                       phasors(folder / f"out_{channel}.dat", 6))
                       for channel in pipeline.CHANNELS}
     curves = amplifier_curves(folder / "ota_low.dat", folder / "ota_high.dat")
-    found = thresholds(comparators, sharing)
+    found = thresholds(comparators)
     stages = []
     for k in range(STAGE_NODES):
         vout, vx = curves[k]
-        stages.append({"thresholds": [found[2 * k + 1], found[2 * k]],
+        stages.append({"thresholds": {channel: [found[channel][2 * k + 1], found[channel][2 * k]]
+                                      for channel in pipeline.CHANNELS},
                        "ota_vout": vout, "ota_vx": vx,
                        "noise_out_v": noise(folder / f"noise{k + 1}.txt"),
                        "channels": {channel: channel_ratios[channel][k] for channel in pipeline.CHANNELS}})
     params = {"vref": vref, "temperature_k": temperature_c + 273.15, "stages": stages,
-              "flash": {"thresholds": found[6:9]}}
+              "flash": {"thresholds": {channel: found[channel][6:9] for channel in pipeline.CHANNELS}}}
     return pipeline.validate(params)

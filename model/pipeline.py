@@ -8,6 +8,9 @@ and connects Cs to D * vref. Charge at the summing node x gives
 
 with Ctot = Cs + Cf + Cp, and vx(vout) the OTA's static input for an output vout, so that the finite
 gain, its fall at the ends of the swing and the offset all come from one curve.
+
+Each channel has its own comparator thresholds, because each comparator holds the two channels'
+samples on their own capacitors, which share charge with its preamplifier gates in their own ratio.
 """
 
 import dataclasses
@@ -62,10 +65,12 @@ def validate(params):
         raise ParameterError(f"stages: need {STAGES}")
     for k, stage in enumerate(stages, 1):
         name = f"stages[{k}]"
-        low, high = (_number(v, f"{name}.thresholds", -2 * vref, 2 * vref)
-                     for v in _field(stage, "thresholds", name))
-        if low >= high:
-            raise ParameterError(f"{name}.thresholds: low {low:g} not below high {high:g}")
+        for channel in CHANNELS:
+            where = f"{name}.thresholds.{channel}"
+            low, high = (_number(v, where, -2 * vref, 2 * vref)
+                         for v in _field(_field(stage, "thresholds", name), channel, f"{name}.thresholds"))
+            if low >= high:
+                raise ParameterError(f"{where}: low {low:g} not below high {high:g}")
         vout = np.asarray(_field(stage, "ota_vout", name), dtype=float)
         vx = np.asarray(_field(stage, "ota_vx", name), dtype=float)
         if vout.ndim != 1 or vout.size < 2 or vout.shape != vx.shape:
@@ -82,21 +87,23 @@ def validate(params):
             cs = _number(_field(cell, "cs_over_cf", where), f"{where}.cs_over_cf", 0.5, 2)
             _number(_field(cell, "ctot_over_cf", where), f"{where}.ctot_over_cf", 1 + cs, 10)
             _number(_field(cell, "c_sample_f", where), f"{where}.c_sample_f", 1e-15, 1e-11)
-    thresholds = [_number(v, "flash.thresholds", -2 * vref, 2 * vref)
-                  for v in _field(_field(params, "flash", "params"), "thresholds", "flash")]
-    if len(thresholds) != 3 or np.any(np.diff(thresholds) <= 0):
-        raise ParameterError("flash.thresholds: need three rising thresholds")
+    flash = _field(_field(params, "flash", "params"), "thresholds", "flash")
+    for channel in CHANNELS:
+        where = f"flash.thresholds.{channel}"
+        thresholds = [_number(v, where, -2 * vref, 2 * vref) for v in _field(flash, channel, "flash.thresholds")]
+        if len(thresholds) != 3 or np.any(np.diff(thresholds) <= 0):
+            raise ParameterError(f"{where}: need three rising thresholds")
     return params
 
 
 def ideal(vref=0.4, temperature_k=300.0, c_sample_f=200e-15):
     """An ideal pipeline: exact 2:1 gain, infinite amplifier gain, exact thresholds."""
     cell = {"cs_over_cf": 1.0, "ctot_over_cf": 2.0, "c_sample_f": c_sample_f}
-    stage = {"thresholds": [-vref / 4, vref / 4], "ota_vout": [-1.0, 1.0], "ota_vx": [0.0, 0.0],
-             "noise_out_v": 0.0, "channels": {channel: dict(cell) for channel in CHANNELS}}
+    stage = {"ota_vout": [-1.0, 1.0], "ota_vx": [0.0, 0.0], "noise_out_v": 0.0}
     return {"vref": vref, "temperature_k": temperature_k,
-            "stages": [dict(stage, channels={c: dict(cell) for c in CHANNELS}) for _ in range(STAGES)],
-            "flash": {"thresholds": [-vref / 2, 0.0, vref / 2]}}
+            "stages": [dict(stage, thresholds={c: [-vref / 4, vref / 4] for c in CHANNELS},
+                            channels={c: dict(cell) for c in CHANNELS}) for _ in range(STAGES)],
+            "flash": {"thresholds": {c: [-vref / 2, 0.0, vref / 2] for c in CHANNELS}}}
 
 
 def residue(stage, channel, vin, decision, vref):
@@ -129,13 +136,13 @@ def convert_channel(params, channel, vin, rng=None):
         if rng is not None:
             sample = stage["channels"][channel]["c_sample_f"]
             v = v + np.sqrt(2 * BOLTZMANN * params["temperature_k"] / sample) * rng.standard_normal(n)
-        high[:, k] = v > stage["thresholds"][1]
-        low[:, k] = v < stage["thresholds"][0]
+        high[:, k] = v > stage["thresholds"][channel][1]
+        low[:, k] = v < stage["thresholds"][channel][0]
         decisions[:, k] = high[:, k].astype(int) - low[:, k].astype(int)
         v = residue(stage, channel, v, decisions[:, k], vref)
         if rng is not None:
             v = v + stage["noise_out_v"] * rng.standard_normal(n)
-    flash = np.column_stack([v > threshold for threshold in params["flash"]["thresholds"]])
+    flash = np.column_stack([v > threshold for threshold in params["flash"]["thresholds"][channel]])
     codes = sum(weight * (decisions[:, k] + 1) for k, weight in enumerate(WEIGHTS)) + flash.sum(axis=1)
     return Conversion(codes.astype(int), decisions, high, low, flash)
 

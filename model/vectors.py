@@ -20,15 +20,13 @@ SEED = 5
 def perturbed():
     """Ideal parameters with a stage-1 gain error, finite OTA gain and comparator offsets."""
     params = pipeline.ideal()
-    first, second, third = params["stages"]
+    first = params["stages"][0]
     first["channels"]["i"].update(cs_over_cf=1.04, ctot_over_cf=2.2)
     first["channels"]["q"].update(cs_over_cf=0.97, ctot_over_cf=2.1)
-    first["thresholds"] = [-0.07, 0.125]
-    second["thresholds"] = [-0.12, 0.085]
-    third["thresholds"] = [-0.09, 0.11]
-    for stage in params["stages"]:
+    for stage, thresholds in zip(params["stages"], ([-0.07, 0.125], [-0.12, 0.085], [-0.09, 0.11])):
+        stage["thresholds"] = {channel: list(thresholds) for channel in pipeline.CHANNELS}
         stage["ota_vx"] = [0.01, -0.01]
-    params["flash"]["thresholds"] = [-0.21, 0.015, 0.19]
+    params["flash"]["thresholds"] = {channel: [-0.21, 0.015, 0.19] for channel in pipeline.CHANNELS}
     return pipeline.validate(params)
 
 

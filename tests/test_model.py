@@ -21,12 +21,12 @@ def reference_codes(params, vin, channel="i"):
     for v in vin:
         code = 0
         for stage, weight in zip(params["stages"], pipeline.WEIGHTS):
-            low, high = stage["thresholds"]
+            low, high = stage["thresholds"][channel]
             d = 1 if v > high else -1 if v < low else 0
             cs = stage["channels"][channel]["cs_over_cf"]
             v = (1 + cs) * v - cs * d * vref
             code += weight * (d + 1)
-        code += sum(v > t for t in params["flash"]["thresholds"])
+        code += sum(v > t for t in params["flash"]["thresholds"][channel])
         codes.append(code)
     return np.array(codes)
 
@@ -74,7 +74,7 @@ def test_finite_amplifier_gain_gives_the_closed_loop_gain():
 
 def test_comparator_offset_inside_the_redundancy_changes_no_code():
     params = pipeline.ideal(VREF)
-    params["stages"][0]["thresholds"] = [-VREF / 4 + 0.06, VREF / 4 + 0.06]
+    params["stages"][0]["thresholds"]["i"] = [-VREF / 4 + 0.06, VREF / 4 + 0.06]
     vi, _ = pipeline.test_inputs(N, CYCLES, vref=VREF)
     ideal = pipeline.convert_channel(pipeline.ideal(VREF), "i", vi).codes
     assert np.array_equal(pipeline.convert_channel(params, "i", vi).codes, ideal)
@@ -82,7 +82,7 @@ def test_comparator_offset_inside_the_redundancy_changes_no_code():
 
 def test_comparator_offset_beyond_the_redundancy_costs_sndr():
     params = pipeline.ideal(VREF)
-    params["stages"][0]["thresholds"] = [-VREF / 4 + 0.15, VREF / 4 + 0.15]
+    params["stages"][0]["thresholds"]["i"] = [-VREF / 4 + 0.15, VREF / 4 + 0.15]
     vi, _ = pipeline.test_inputs(N, CYCLES, vref=VREF)
     codes = pipeline.convert_channel(params, "i", vi).codes
     assert np.array_equal(codes, reference_codes(params, vi))
@@ -99,8 +99,10 @@ def test_noise_is_drawn_only_with_a_seed():
 @pytest.mark.parametrize("path, message", [
     (("vref",), "vref: missing"),
     (("stages", 1, "thresholds"), "stages[2].thresholds: missing"),
+    (("stages", 0, "thresholds", "q"), "stages[1].thresholds.q: missing"),
     (("stages", 0, "channels", "q", "cs_over_cf"), "stages[1].q.cs_over_cf: missing"),
     (("flash", "thresholds"), "flash.thresholds: missing"),
+    (("flash", "thresholds", "i"), "flash.thresholds.i: missing"),
 ])
 def test_missing_parameter_fails_with_its_name(path, message):
     params = pipeline.ideal(VREF)
@@ -115,7 +117,7 @@ def test_missing_parameter_fails_with_its_name(path, message):
 @pytest.mark.parametrize("change, message", [
     (lambda p: p.update(vref=1.5), "vref: 1.5 outside"),
     (lambda p: p["stages"][0]["channels"]["i"].update(cs_over_cf=3.0), "cs_over_cf: 3 outside"),
-    (lambda p: p["stages"][2].update(thresholds=[0.05, -0.05]), "not below"),
+    (lambda p: p["stages"][2]["thresholds"].update(q=[0.05, -0.05]), "thresholds.q: low 0.05 not below"),
     (lambda p: p["stages"][1].update(noise_out_v=float("nan")), "noise_out_v: nan outside"),
     (lambda p: p["stages"][0].update(ota_vx=[0.5, 0.5]), "amplifier is not working"),
 ])
@@ -141,24 +143,57 @@ def test_garbled_records_fail(tmp_path):
         blocks.noise(tmp_path / "noise1.txt")
 
 
-def test_thresholds_from_the_sweep(tmp_path):
-    vin = np.linspace(-0.35, 0.35, 71)
-    columns = [vin - 0.06 * k / 9 for k in range(9)]
-    columns[3] = np.full_like(vin, -0.1)
-    sharing = [[1e4, 0, -1000, 0, -600]]
-    np.savetxt(tmp_path / "sharing.dat", sharing, header="frequency held held shared shared", comments="")
+def test_each_channel_uses_its_own_thresholds():
+    params = pipeline.ideal(VREF)
+    params["stages"][0]["thresholds"]["q"] = [-VREF / 4 + 0.15, VREF / 4 + 0.15]
+    vi, vq = pipeline.test_inputs(N, CYCLES, vref=VREF)
+    ideal = pipeline.ideal(VREF)
+    assert np.array_equal(pipeline.convert_channel(params, "i", vi).codes,
+                          pipeline.convert_channel(ideal, "i", vi).codes)
+    assert np.array_equal(pipeline.convert_channel(params, "q", vq).codes, reference_codes(params, vq, "q"))
+    sndr = pipeline.sndr_db(params)
+    assert sndr["q"] < sndr["i"] - 3
 
-    def save():
-        np.savetxt(tmp_path / "thresholds.dat", np.column_stack([vin] + columns),
-                   header="v-sweep " + " ".join(f"c{k}" for k in range(9)), comments="")
 
-    save()
-    found = blocks.thresholds(tmp_path, tmp_path)
-    assert found[0] == pytest.approx(0.0, abs=1e-9)
-    assert found[1] == pytest.approx(0.06 / 9 / 0.6, rel=1e-6)
-    # never trips inside the sweep: the sweep's end, scaled to the held sample
-    assert found[3] == pytest.approx(0.35 / 0.6, rel=1e-6)
-    columns[4] = np.cos(20 * vin)
-    save()
-    with pytest.raises(blocks.RecordError, match="column 5: 2 rising"):
-        blocks.thresholds(tmp_path, tmp_path)
+def comparator_records(folder, gates, residual, held, shared):
+    """The comparator deck's records: servo inputs and residuals at one operating point, and the
+    held nodes' phasors at 10 kHz with each channel connected and with both open."""
+    row = np.concatenate([[gates[0]], gates, residual])
+    np.savetxt(folder / "preamp.dat", [row], header=" ".join(f"c{k}" for k in range(19)), comments="")
+    for name, values in (("shared_i", shared["i"]), ("shared_q", shared["q"]), ("held", held["i"] + held["q"])):
+        row = [1e4] + [part for value in values for part in (0.0, -value)]
+        np.savetxt(folder / f"{name}.dat", [row], header="frequency", comments="")
+
+
+def test_thresholds_of_each_channel(tmp_path):
+    gates = [0.06 * k / 9 for k in range(9)]
+    gates[3] = 0.35
+    residual = [0.0] * 9
+    residual[3] = 0.02
+    held = {"i": [1000.0] * 9, "q": [1100.0] * 9}
+    shared = {"i": [600.0] * 9, "q": [605.0] * 9}
+    comparator_records(tmp_path, gates, residual, held, shared)
+    found = blocks.thresholds(tmp_path)
+    assert found["i"][1] == pytest.approx(0.06 / 9 / 0.6, rel=1e-6)
+    assert found["q"][1] == pytest.approx(0.06 / 9 / 0.55, rel=1e-6)
+    # never trips within the servo's swing: the swing's end, scaled to the held sample
+    assert found["i"][3] == pytest.approx(0.35 / 0.6, rel=1e-6)
+
+    residual[4] = 0.02
+    comparator_records(tmp_path, gates, residual, held, shared)
+    with pytest.raises(blocks.RecordError, match="comparator 5"):
+        blocks.thresholds(tmp_path)
+
+    residual[4] = 0.0
+    shared["q"][2] = 1200.0
+    comparator_records(tmp_path, gates, residual, held, shared)
+    with pytest.raises(blocks.RecordError, match="channel q outside"):
+        blocks.thresholds(tmp_path)
+
+
+def test_coarse_curve_resampled_to_the_fine_grid():
+    vout = np.linspace(-0.45, 0.45, 19)
+    curve = lambda v: 1e-3 * (0.5 + v / 0.3 + 2 * v**3)
+    fine, vx = blocks.resample(vout, curve(vout))
+    assert fine.size == 91 and fine[0] == vout[0] and fine[-1] == vout[-1]
+    assert np.max(np.abs(vx - curve(fine))) < 1e-6
