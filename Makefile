@@ -7,7 +7,7 @@ SWEEPS = signoff/sweeps.toml
 CROSSINGS = ff_low_hot ss_fast_passives ff_slow_passives
 BENCHES = convert wakeup sleep settling stability startup gain_match
 
-.PHONY: all rtl lint pytest signoff test instances comparator comparator_offset $(BENCHES) layout extract drawn layout-picture crossings crossings-settling crossings-stability crossings-wakeup supply-ramp clean
+.PHONY: all rtl lint pytest signoff test instances comparator comparator_offset offset_agreement $(BENCHES) layout extract drawn layout-picture crossings crossings-settling crossings-stability crossings-wakeup supply-ramp clean
 
 all: rtl
 
@@ -84,6 +84,12 @@ comparator_offset: $(COMPARATOR_SEEDS:%=build/comparator/mismatch_%/figures.txt)
 	  END { for (k in n) { ss += q[k] - s[k] * s[k] / n[k]; dof += n[k] - 1 }; \
 	  printf "offset_sigma_mv = %.2f\n", sqrt(ss / dof) }' | tee build/comparator/offset.txt
 
+# the model's zero-tap sigma over its draws 1 to 10 at typical against the transient's over the seeds
+MODEL_OFFSET = build/model_offset
+offset_agreement: $(COMPARATOR_SEEDS:%=build/comparator/mismatch_%/figures.txt) rtl layout
+	signoff sim $(CONFIG) model --corner typical --samples 10 --out $(MODEL_OFFSET) > $(MODEL_OFFSET).log 2>&1
+	$(PYTHON) benches/offset_agreement.py $(MODEL_OFFSET) build/comparator | tee build/comparator/agreement.txt
+
 build/comparator/mismatch_%/figures.txt: benches/comparator.sp $(COMPARATOR_CELLS)
 	mkdir -p $(@D)
 	$(call comparator_deck,typical,_mismatch,$*)
@@ -133,7 +139,7 @@ flow:
 controller:
 	signoff sim $(CONFIG) controller
 
-# starting points of the model's stage deck: each corner's operating point without mismatch
+# starting points of the model's stage and comparator decks: each corner's operating points without mismatch
 .PHONY: model-guesses
 model-guesses: layout
 	for corner in typical slow_cold fast_hot; do \

@@ -104,7 +104,7 @@ l3cm c3 d3c 1e9
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=9 itl1=1000
 
 * channel i amplifies
 save v(r1p) v(r1n) v(xs1.sump) v(xs1.sumn) v(o1p) v(o1n) i(va1p) v(r2p) v(r2n) v(s2p) v(s2n) v(o2p) v(o2n) i(va2p) v(r3p) v(r3n) v(s3p) v(s3n) v(o3p) v(o3n) i(va3p)

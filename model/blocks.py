@@ -48,11 +48,11 @@ def read(path, columns=None):
     return data
 
 
-def phasors(path, count):
+def phasors(path, count, frequency=FREQUENCY):
     """Complex values of one ac point: frequency column, then real and imaginary of each vector."""
     data = read(path, 1 + 2 * count)
-    if data.shape[0] != 1 or abs(data[0, 0] - FREQUENCY) > 1:
-        raise RecordError(f"{pathlib.Path(path).name}: expected one point at {FREQUENCY:g} Hz")
+    if data.shape[0] != 1 or abs(data[0, 0] - frequency) > 1e-3 * frequency:
+        raise RecordError(f"{pathlib.Path(path).name}: expected one point at {frequency:g} Hz")
     row = data[0, 1:]
     return row[0::2] + 1j * row[1::2]
 
@@ -107,20 +107,40 @@ COMPARATORS = 9
 SERVO_LIMIT = 0.35
 
 
+def servo_inputs(path):
+    """The servo's input of each comparator and what is left of the quantity that it nulls."""
+    data = read(path, 1 + 2 * COMPARATORS)
+    return data[0, 1:1 + COMPARATORS], data[0, 1 + COMPARATORS:]
+
+
 def gate_thresholds(folder):
-    """Each comparator's threshold at its preamplifier gates: the input that the servo found for equal
-    preamplifier outputs. A servo at its limit means a preamplifier that does not trip within the
-    swing, which is wider than any held sample, so the limit stands as the threshold."""
-    data = read(pathlib.Path(folder) / "preamp.dat", 1 + 2 * COMPARATORS)
-    found, residual = data[0, 1:1 + COMPARATORS], data[0, 1 + COMPARATORS:]
-    gates = []
-    for k, (at_gates, left) in enumerate(zip(found, residual)):
-        if abs(left) > 1e-3:
-            if abs(at_gates) < 0.95 * SERVO_LIMIT:
-                raise RecordError(f"preamp.dat comparator {k + 1}: outputs {left * 1e3:.2f} mV apart at the servo's point")
-            at_gates = np.sign(at_gates) * SERVO_LIMIT
-        gates.append(float(at_gates))
-    return gates
+    """Each comparator's threshold at its preamplifier gates, as the preamplifier's zero crossing from
+    the servo plus the latch's offset referred to the gates, and that latch term alone.
+
+    The latch term is the shift of the preamplifier's outputs that balances the held latch currents,
+    (0 - imbalance) / (imbalance per volt of shift), times the gates' move per volt of shift. A servo
+    at its limit means a preamplifier that does not trip within the swing, which is wider than any
+    held sample, so the limit stands as the threshold and the latch term is left out."""
+    folder = pathlib.Path(folder)
+    crossing, left = servo_inputs(folder / "preamp.dat")
+    _, imbalance = servo_inputs(folder / "latch_0.dat")
+    response = phasors(folder / "latch_gain.dat", 2 * COMPARATORS, frequency=1e-9)
+    move, slope = response[:COMPARATORS].real, response[COMPARATORS:].real
+    totals, latches = [], []
+    for k in range(COMPARATORS):
+        if abs(left[k]) > 1e-3:
+            if abs(crossing[k]) < 0.95 * SERVO_LIMIT:
+                raise RecordError(f"preamp.dat comparator {k + 1}: outputs {left[k] * 1e3:.2f} mV apart at the servo's point")
+            totals.append(float(np.sign(crossing[k]) * SERVO_LIMIT))
+            latches.append(0.0)
+            continue
+        if not 0.1 < move[k] < 10 or abs(slope[k]) < 1e-6:
+            raise RecordError(f"latch_gain.dat comparator {k + 1}: gate move {move[k]:.3g} V/V, "
+                              f"latch slope {slope[k]:.3g} A/V, so the latch was not clocked")
+        latch = -imbalance[k] / slope[k] * move[k]
+        latches.append(float(latch))
+        totals.append(float(crossing[k] + latch))
+    return totals, latches
 
 
 def sharing(folder):
@@ -143,7 +163,7 @@ def sharing(folder):
 def thresholds(folder):
     """Each comparator's threshold at the held sample of each channel: the threshold at the gates
     divided by that channel's charge-sharing ratio."""
-    gates = gate_thresholds(folder)
+    gates, _ = gate_thresholds(folder)
     ratios = sharing(folder)
     return {channel: [at_gates / ratio for at_gates, ratio in zip(gates, ratios[channel])]
             for channel in pipeline.CHANNELS}
