@@ -48,11 +48,11 @@ def read(path, columns=None):
     return data
 
 
-def phasors(path, count, frequency=FREQUENCY):
+def phasors(path, count):
     """Complex values of one ac point: frequency column, then real and imaginary of each vector."""
     data = read(path, 1 + 2 * count)
-    if data.shape[0] != 1 or abs(data[0, 0] - frequency) > 1e-3 * frequency:
-        raise RecordError(f"{pathlib.Path(path).name}: expected one point at {frequency:g} Hz")
+    if data.shape[0] != 1 or abs(data[0, 0] - FREQUENCY) > 1:
+        raise RecordError(f"{pathlib.Path(path).name}: expected one point at {FREQUENCY:g} Hz")
     row = data[0, 1:]
     return row[0::2] + 1j * row[1::2]
 
@@ -103,8 +103,9 @@ def amplifier_curves(low, high):
 
 
 COMPARATORS = 9
-# servo swing in model_comparators.sp
+# servo swing and shift of the preamplifier's outputs in model_comparators.sp
 SERVO_LIMIT = 0.35
+LATCH_SHIFT = 0.005
 
 
 def servo_inputs(path):
@@ -118,14 +119,18 @@ def gate_thresholds(folder):
     the servo plus the latch's offset referred to the gates, and that latch term alone.
 
     The latch term is the shift of the preamplifier's outputs that balances the held latch currents,
-    (0 - imbalance) / (imbalance per volt of shift), times the gates' move per volt of shift. A servo
+    (0 - imbalance) / (imbalance per volt of shift), times the gates' move per volt of shift, both
+    from the last two points of the latch sweep. A servo
     at its limit means a preamplifier that does not trip within the swing, which is wider than any
     held sample, so the limit stands as the threshold and the latch term is left out."""
     folder = pathlib.Path(folder)
     crossing, left = servo_inputs(folder / "preamp.dat")
-    _, imbalance = servo_inputs(folder / "latch_0.dat")
-    response = phasors(folder / "latch_gain.dat", 2 * COMPARATORS, frequency=1e-9)
-    move, slope = response[:COMPARATORS].real, response[COMPARATORS:].real
+    sweep = read(folder / "latch.dat", 1 + 2 * COMPARATORS)
+    if sweep.shape[0] < 2 or abs(sweep[-2, 0]) > 1e-9 or abs(sweep[-1, 0] - LATCH_SHIFT) > 1e-9:
+        raise RecordError(f"latch.dat: expected the clocked latch's last points at shifts of 0 and {LATCH_SHIFT:g} V")
+    imbalance = sweep[-2, 1 + COMPARATORS:]
+    move = (sweep[-1, 1:1 + COMPARATORS] - sweep[-2, 1:1 + COMPARATORS]) / LATCH_SHIFT
+    slope = (sweep[-1, 1 + COMPARATORS:] - imbalance) / LATCH_SHIFT
     totals, latches = [], []
     for k in range(COMPARATORS):
         if abs(left[k]) > 1e-3:
@@ -135,7 +140,7 @@ def gate_thresholds(folder):
             latches.append(0.0)
             continue
         if not 0.1 < move[k] < 10 or abs(slope[k]) < 1e-6:
-            raise RecordError(f"latch_gain.dat comparator {k + 1}: gate move {move[k]:.3g} V/V, "
+            raise RecordError(f"latch.dat comparator {k + 1}: gate move {move[k]:.3g} V/V, "
                               f"latch slope {slope[k]:.3g} A/V, so the latch was not clocked")
         latch = -imbalance[k] / slope[k] * move[k]
         latches.append(float(latch))

@@ -160,12 +160,12 @@ def comparator_records(folder, gates, residual, held, shared, imbalance=None):
     imbalance and its response to a shift, and the held nodes' phasors with each channel connected
     and with both open."""
     imbalance = [0.0] * 9 if imbalance is None else imbalance
-    for name, values in (("preamp", residual), ("latch_0", imbalance)):
-        row = np.concatenate([[gates[0]], gates, values])
-        np.savetxt(folder / f"{name}.dat", [row], header=" ".join(f"c{k}" for k in range(19)), comments="")
+    row = np.concatenate([[gates[0]], gates, residual])
+    np.savetxt(folder / "preamp.dat", [row], header=" ".join(f"c{k}" for k in range(19)), comments="")
     # the gates move 0.8 V and the imbalance -1 mA for each volt of shift
-    row = [1e-9] + [0.8, 0.0] * 9 + [-1e-3, 0.0] * 9
-    np.savetxt(folder / "latch_gain.dat", [row], header="frequency", comments="")
+    shift = blocks.LATCH_SHIFT
+    rows = [np.concatenate([[s], np.array(gates) + 0.8 * s, np.array(imbalance) - 1e-3 * s]) for s in (0, shift, 0, shift)]
+    np.savetxt(folder / "latch.dat", rows, header=" ".join(f"c{k}" for k in range(19)), comments="")
     for name, values in (("shared_i", shared["i"]), ("shared_q", shared["q"]), ("held", held["i"] + held["q"])):
         row = [1e4] + [part for value in values for part in (0.0, -value)]
         np.savetxt(folder / f"{name}.dat", [row], header="frequency", comments="")
