@@ -111,12 +111,6 @@ def main():
     for channel in pipeline.CHANNELS:
         for k, threshold in enumerate(params["flash"]["thresholds"][channel]):
             print(f"flash{k}_{channel}_threshold_mv = {threshold * 1e3:.2f}")
-    _, latches = blocks.gate_thresholds(pathlib.Path(env["dir"]) / "comparators")
-    for k in range(blocks.STAGE_NODES):
-        print(f"stage{k + 1}_latch_high_mv = {latches[2 * k] * 1e3:.2f}")
-        print(f"stage{k + 1}_latch_low_mv = {latches[2 * k + 1] * 1e3:.2f}")
-    for k, latch in enumerate(latches[6:]):
-        print(f"flash{k}_latch_mv = {latch * 1e3:.2f}")
     print(f"vref_mv = {params['vref'] * 1e3:.2f}")
 
 

@@ -24,9 +24,6 @@ vlo lo 0 0
 
 * phases: sample switches open, latch in reset, channel i connected (the cell's channel a)
 vmpre mpre 0 1
-vmlatch mlatch 0 0
-vshift shift 0 0
-blatch latch 0 v={vddd}*v(mlatch)
 vconnecti connecti 0 1
 vconnectq connectq 0 0
 bca ca 0 v={vddd}*v(connecti)
@@ -37,26 +34,19 @@ bcbb cbb 0 v={vddd}*(1-v(connectq))
 * comparators
 * Mismatch is drawn instance by instance in netlist order, so a new device placed ahead of these
 * changes every draw.
-xc1h p1h n1h t65 t55 lo hi lo hi ca cab cb cbb latch pd vbn o1h b1h avdd dvdd 0 comparator
-xc1l p1l n1l t55 t65 lo hi lo hi ca cab cb cbb latch pd vbn o1l b1l avdd dvdd 0 comparator
-xc2h p2h n2h t65 t55 lo hi lo hi ca cab cb cbb latch pd vbn o2h b2h avdd dvdd 0 comparator
-xc2l p2l n2l t55 t65 lo hi lo hi ca cab cb cbb latch pd vbn o2l b2l avdd dvdd 0 comparator
-xc3h p3h n3h t65 t55 lo hi lo hi ca cab cb cbb latch pd vbn o3h b3h avdd dvdd 0 comparator
-xc3l p3l n3l t55 t65 lo hi lo hi ca cab cb cbb latch pd vbn o3l b3l avdd dvdd 0 comparator
-xfl vcm vcm f0i f1i f2i f0q f1q f2q lo hi lo hi ca cab cb cbb latch lo pd vbn vcm t50 t70 avdd dvdd 0 flash
+xc1h p1h n1h t65 t55 lo hi lo hi ca cab cb cbb lo pd vbn o1h b1h avdd dvdd 0 comparator
+xc1l p1l n1l t55 t65 lo hi lo hi ca cab cb cbb lo pd vbn o1l b1l avdd dvdd 0 comparator
+xc2h p2h n2h t65 t55 lo hi lo hi ca cab cb cbb lo pd vbn o2h b2h avdd dvdd 0 comparator
+xc2l p2l n2l t55 t65 lo hi lo hi ca cab cb cbb lo pd vbn o2l b2l avdd dvdd 0 comparator
+xc3h p3h n3h t65 t55 lo hi lo hi ca cab cb cbb lo pd vbn o3h b3h avdd dvdd 0 comparator
+xc3l p3l n3l t55 t65 lo hi lo hi ca cab cb cbb lo pd vbn o3l b3l avdd dvdd 0 comparator
+xfl vcm vcm f0i f1i f2i f0q f1q f2q lo hi lo hi ca cab cb cbb lo lo pd vbn vcm t50 t70 avdd dvdd 0 flash
 
 * held samples
 * Every sample and gate node is held at its comparator's own input through 1e9 H, a short at dc and
 * open at 10 kHz. While mpre is set, a servo moves each input until the preamplifier's outputs are
-* shift apart, so the input is the threshold at the gates.
-*
-* latch offset
-* With the latch clocked and its nodes xp and xn held at the supply, as when a decision
-* starts, the difference of the two holding currents is the input pair's imbalance. Its slope against
-* a shift of the preamplifier's outputs gives the latch's offset, and the servo's move for the same
-* shift gives the preamplifier gain that refers it to the gates. The gate-equalizer command sh is held
-* low, because its logic would close the equalizer with the latch clocked.
-bd1h d1h 0 v=-v(mpre)*lim*tanh(gain*(v(xc1h.pop)-v(xc1h.pon)-v(shift))/lim)
+* equal, so the input is the threshold at the gates.
+bd1h d1h 0 v=-v(mpre)*lim*tanh(gain*(v(xc1h.pop)-v(xc1h.pon))/lim)
 bp1h p1h 0 v=v(vcm)+0.5*v(d1h)
 bn1h n1h 0 v=v(vcm)-0.5*v(d1h)
 la1hp xc1h.sap p1h 1e9
@@ -65,10 +55,7 @@ lb1hp xc1h.sbp p1h 1e9
 lb1hn xc1h.sbn n1h 1e9
 lg1hp xc1h.gp xc1h.sap 1e9
 lg1hn xc1h.gn xc1h.san 1e9
-vsh1h xc1h.sh 0 0
-vx1hp xc1h.xp 0 {vddd}
-vx1hn xc1h.xn 0 {vddd}
-bd1l d1l 0 v=-v(mpre)*lim*tanh(gain*(v(xc1l.pop)-v(xc1l.pon)-v(shift))/lim)
+bd1l d1l 0 v=-v(mpre)*lim*tanh(gain*(v(xc1l.pop)-v(xc1l.pon))/lim)
 bp1l p1l 0 v=v(vcm)+0.5*v(d1l)
 bn1l n1l 0 v=v(vcm)-0.5*v(d1l)
 la1lp xc1l.sap p1l 1e9
@@ -77,10 +64,7 @@ lb1lp xc1l.sbp p1l 1e9
 lb1ln xc1l.sbn n1l 1e9
 lg1lp xc1l.gp xc1l.sap 1e9
 lg1ln xc1l.gn xc1l.san 1e9
-vsh1l xc1l.sh 0 0
-vx1lp xc1l.xp 0 {vddd}
-vx1ln xc1l.xn 0 {vddd}
-bd2h d2h 0 v=-v(mpre)*lim*tanh(gain*(v(xc2h.pop)-v(xc2h.pon)-v(shift))/lim)
+bd2h d2h 0 v=-v(mpre)*lim*tanh(gain*(v(xc2h.pop)-v(xc2h.pon))/lim)
 bp2h p2h 0 v=v(vcm)+0.5*v(d2h)
 bn2h n2h 0 v=v(vcm)-0.5*v(d2h)
 la2hp xc2h.sap p2h 1e9
@@ -89,10 +73,7 @@ lb2hp xc2h.sbp p2h 1e9
 lb2hn xc2h.sbn n2h 1e9
 lg2hp xc2h.gp xc2h.sap 1e9
 lg2hn xc2h.gn xc2h.san 1e9
-vsh2h xc2h.sh 0 0
-vx2hp xc2h.xp 0 {vddd}
-vx2hn xc2h.xn 0 {vddd}
-bd2l d2l 0 v=-v(mpre)*lim*tanh(gain*(v(xc2l.pop)-v(xc2l.pon)-v(shift))/lim)
+bd2l d2l 0 v=-v(mpre)*lim*tanh(gain*(v(xc2l.pop)-v(xc2l.pon))/lim)
 bp2l p2l 0 v=v(vcm)+0.5*v(d2l)
 bn2l n2l 0 v=v(vcm)-0.5*v(d2l)
 la2lp xc2l.sap p2l 1e9
@@ -101,10 +82,7 @@ lb2lp xc2l.sbp p2l 1e9
 lb2ln xc2l.sbn n2l 1e9
 lg2lp xc2l.gp xc2l.sap 1e9
 lg2ln xc2l.gn xc2l.san 1e9
-vsh2l xc2l.sh 0 0
-vx2lp xc2l.xp 0 {vddd}
-vx2ln xc2l.xn 0 {vddd}
-bd3h d3h 0 v=-v(mpre)*lim*tanh(gain*(v(xc3h.pop)-v(xc3h.pon)-v(shift))/lim)
+bd3h d3h 0 v=-v(mpre)*lim*tanh(gain*(v(xc3h.pop)-v(xc3h.pon))/lim)
 bp3h p3h 0 v=v(vcm)+0.5*v(d3h)
 bn3h n3h 0 v=v(vcm)-0.5*v(d3h)
 la3hp xc3h.sap p3h 1e9
@@ -113,10 +91,7 @@ lb3hp xc3h.sbp p3h 1e9
 lb3hn xc3h.sbn n3h 1e9
 lg3hp xc3h.gp xc3h.sap 1e9
 lg3hn xc3h.gn xc3h.san 1e9
-vsh3h xc3h.sh 0 0
-vx3hp xc3h.xp 0 {vddd}
-vx3hn xc3h.xn 0 {vddd}
-bd3l d3l 0 v=-v(mpre)*lim*tanh(gain*(v(xc3l.pop)-v(xc3l.pon)-v(shift))/lim)
+bd3l d3l 0 v=-v(mpre)*lim*tanh(gain*(v(xc3l.pop)-v(xc3l.pon))/lim)
 bp3l p3l 0 v=v(vcm)+0.5*v(d3l)
 bn3l n3l 0 v=v(vcm)-0.5*v(d3l)
 la3lp xc3l.sap p3l 1e9
@@ -125,10 +100,7 @@ lb3lp xc3l.sbp p3l 1e9
 lb3ln xc3l.sbn n3l 1e9
 lg3lp xc3l.gp xc3l.sap 1e9
 lg3ln xc3l.gn xc3l.san 1e9
-vsh3l xc3l.sh 0 0
-vx3lp xc3l.xp 0 {vddd}
-vx3ln xc3l.xn 0 {vddd}
-bdf0 df0 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc0.pop)-v(xfl.xc0.pon)-v(shift))/lim)
+bdf0 df0 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc0.pop)-v(xfl.xc0.pon))/lim)
 bpf0 pf0 0 v=v(vcm)+0.5*v(df0)
 bnf0 nf0 0 v=v(vcm)-0.5*v(df0)
 laf0p xfl.xc0.sap pf0 1e9
@@ -137,10 +109,7 @@ lbf0p xfl.xc0.sbp pf0 1e9
 lbf0n xfl.xc0.sbn nf0 1e9
 lgf0p xfl.xc0.gp xfl.xc0.sap 1e9
 lgf0n xfl.xc0.gn xfl.xc0.san 1e9
-vshf0 xfl.xc0.sh 0 0
-vxf0p xfl.xc0.xp 0 {vddd}
-vxf0n xfl.xc0.xn 0 {vddd}
-bdf1 df1 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc1.pop)-v(xfl.xc1.pon)-v(shift))/lim)
+bdf1 df1 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc1.pop)-v(xfl.xc1.pon))/lim)
 bpf1 pf1 0 v=v(vcm)+0.5*v(df1)
 bnf1 nf1 0 v=v(vcm)-0.5*v(df1)
 laf1p xfl.xc1.sap pf1 1e9
@@ -149,10 +118,7 @@ lbf1p xfl.xc1.sbp pf1 1e9
 lbf1n xfl.xc1.sbn nf1 1e9
 lgf1p xfl.xc1.gp xfl.xc1.sap 1e9
 lgf1n xfl.xc1.gn xfl.xc1.san 1e9
-vshf1 xfl.xc1.sh 0 0
-vxf1p xfl.xc1.xp 0 {vddd}
-vxf1n xfl.xc1.xn 0 {vddd}
-bdf2 df2 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc2.pop)-v(xfl.xc2.pon)-v(shift))/lim)
+bdf2 df2 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc2.pop)-v(xfl.xc2.pon))/lim)
 bpf2 pf2 0 v=v(vcm)+0.5*v(df2)
 bnf2 nf2 0 v=v(vcm)-0.5*v(df2)
 laf2p xfl.xc2.sap pf2 1e9
@@ -161,9 +127,6 @@ lbf2p xfl.xc2.sbp pf2 1e9
 lbf2n xfl.xc2.sbn nf2 1e9
 lgf2p xfl.xc2.gp xfl.xc2.sap 1e9
 lgf2n xfl.xc2.gn xfl.xc2.san 1e9
-vshf2 xfl.xc2.sh 0 0
-vxf2p xfl.xc2.xp 0 {vddd}
-vxf2n xfl.xc2.xn 0 {vddd}
 
 * charge sharing
 * A 1 uA current at 10 kHz into the held nodes of one channel sees that channel's capacitance alone
@@ -216,12 +179,6 @@ option numdgt=9 itl1=1000
 save v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) v(xc1h.pop) v(xc1h.pon) v(xc1l.pop) v(xc1l.pon) v(xc2h.pop) v(xc2h.pon) v(xc2l.pop) v(xc2l.pon) v(xc3h.pop) v(xc3h.pon) v(xc3l.pop) v(xc3l.pon) v(xfl.xc0.pop) v(xfl.xc0.pon) v(xfl.xc1.pop) v(xfl.xc1.pon) v(xfl.xc2.pop) v(xfl.xc2.pon)
 op
 wrdata $RUNDIR/preamp.dat v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) v(xc1h.pop,xc1h.pon) v(xc1l.pop,xc1l.pon) v(xc2h.pop,xc2h.pon) v(xc2l.pop,xc2l.pon) v(xc3h.pop,xc3h.pon) v(xc3l.pop,xc3l.pon) v(xfl.xc0.pop,xfl.xc0.pon) v(xfl.xc1.pop,xfl.xc1.pon) v(xfl.xc2.pop,xfl.xc2.pon)
-
-* latch in reset and then clocked, each with the preamplifier's outputs equal and 5 mV apart
-save v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) i(vx1hp) i(vx1hn) i(vx1lp) i(vx1ln) i(vx2hp) i(vx2hn) i(vx2lp) i(vx2ln) i(vx3hp) i(vx3hn) i(vx3lp) i(vx3ln) i(vxf0p) i(vxf0n) i(vxf1p) i(vxf1n) i(vxf2p) i(vxf2n)
-dc vshift 0 5m 5m vmlatch 0 1 1
-wrdata $RUNDIR/latch.dat v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) i(vx1hp)-i(vx1hn) i(vx1lp)-i(vx1ln) i(vx2hp)-i(vx2hn) i(vx2lp)-i(vx2ln) i(vx3hp)-i(vx3hn) i(vx3lp)-i(vx3ln) i(vxf0p)-i(vxf0n) i(vxf1p)-i(vxf1n) i(vxf2p)-i(vxf2n)
-alter vmlatch dc=0
 
 * sharing, inputs at vcm
 save v(xc1h.sap) v(xc1h.san) v(xc1l.sap) v(xc1l.san) v(xc2h.sap) v(xc2h.san) v(xc2l.sap) v(xc2l.san) v(xc3h.sap) v(xc3h.san) v(xc3l.sap) v(xc3l.san) v(xfl.xc0.sap) v(xfl.xc0.san) v(xfl.xc1.sap) v(xfl.xc1.san) v(xfl.xc2.sap) v(xfl.xc2.san) v(xc1h.sbp) v(xc1h.sbn) v(xc1l.sbp) v(xc1l.sbn) v(xc2h.sbp) v(xc2h.sbn) v(xc2l.sbp) v(xc2l.sbn) v(xc3h.sbp) v(xc3h.sbn) v(xc3l.sbp) v(xc3l.sbn) v(xfl.xc0.sbp) v(xfl.xc0.sbn) v(xfl.xc1.sbp) v(xfl.xc1.sbn) v(xfl.xc2.sbp) v(xfl.xc2.sbn)

@@ -103,9 +103,8 @@ def amplifier_curves(low, high):
 
 
 COMPARATORS = 9
-# servo swing and shift of the preamplifier's outputs in model_comparators.sp
+# servo swing in model_comparators.sp
 SERVO_LIMIT = 0.35
-LATCH_SHIFT = 0.005
 
 
 def servo_inputs(path):
@@ -115,37 +114,19 @@ def servo_inputs(path):
 
 
 def gate_thresholds(folder):
-    """Each comparator's threshold at its preamplifier gates, as the preamplifier's zero crossing from
-    the servo plus the latch's offset referred to the gates, and that latch term alone.
-
-    The latch term is the shift of the preamplifier's outputs that balances the held latch currents,
-    (0 - imbalance) / (imbalance per volt of shift), times the gates' move per volt of shift, both
-    from the last two points of the latch sweep. A servo
-    at its limit means a preamplifier that does not trip within the swing, which is wider than any
-    held sample, so the limit stands as the threshold and the latch term is left out."""
-    folder = pathlib.Path(folder)
-    crossing, left = servo_inputs(folder / "preamp.dat")
-    sweep = read(folder / "latch.dat", 1 + 2 * COMPARATORS)
-    if sweep.shape[0] < 2 or abs(sweep[-2, 0]) > 1e-9 or abs(sweep[-1, 0] - LATCH_SHIFT) > 1e-9:
-        raise RecordError(f"latch.dat: expected the clocked latch's last points at shifts of 0 and {LATCH_SHIFT:g} V")
-    imbalance = sweep[-2, 1 + COMPARATORS:]
-    move = (sweep[-1, 1:1 + COMPARATORS] - sweep[-2, 1:1 + COMPARATORS]) / LATCH_SHIFT
-    slope = (sweep[-1, 1 + COMPARATORS:] - imbalance) / LATCH_SHIFT
-    totals, latches = [], []
+    """Each comparator's threshold at its preamplifier gates: the input that the servo found for equal
+    preamplifier outputs. A servo at its limit means a preamplifier that does not trip within the
+    swing, which is wider than any held sample, so the limit stands as the threshold."""
+    crossing, left = servo_inputs(pathlib.Path(folder) / "preamp.dat")
+    gates = []
     for k in range(COMPARATORS):
         if abs(left[k]) > 1e-3:
             if abs(crossing[k]) < 0.95 * SERVO_LIMIT:
                 raise RecordError(f"preamp.dat comparator {k + 1}: outputs {left[k] * 1e3:.2f} mV apart at the servo's point")
-            totals.append(float(np.sign(crossing[k]) * SERVO_LIMIT))
-            latches.append(0.0)
-            continue
-        if not 0.1 < move[k] < 10 or abs(slope[k]) < 1e-6:
-            raise RecordError(f"latch.dat comparator {k + 1}: gate move {move[k]:.3g} V/V, "
-                              f"latch slope {slope[k]:.3g} A/V, so the latch was not clocked")
-        latch = -imbalance[k] / slope[k] * move[k]
-        latches.append(float(latch))
-        totals.append(float(crossing[k] + latch))
-    return totals, latches
+            gates.append(float(np.sign(crossing[k]) * SERVO_LIMIT))
+        else:
+            gates.append(float(crossing[k]))
+    return gates
 
 
 def sharing(folder):
@@ -168,7 +149,7 @@ def sharing(folder):
 def thresholds(folder):
     """Each comparator's threshold at the held sample of each channel: the threshold at the gates
     divided by that channel's charge-sharing ratio."""
-    gates, _ = gate_thresholds(folder)
+    gates = gate_thresholds(folder)
     ratios = sharing(folder)
     return {channel: [at_gates / ratio for at_gates, ratio in zip(gates, ratios[channel])]
             for channel in pipeline.CHANNELS}

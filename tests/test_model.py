@@ -155,17 +155,11 @@ def test_each_channel_uses_its_own_thresholds():
     assert sndr["q"] < sndr["i"] - 3
 
 
-def comparator_records(folder, gates, residual, held, shared, imbalance=None):
-    """The comparator deck's records: the servo's inputs and residuals, the held latch currents'
-    imbalance and its response to a shift, and the held nodes' phasors with each channel connected
-    and with both open."""
-    imbalance = [0.0] * 9 if imbalance is None else imbalance
+def comparator_records(folder, gates, residual, held, shared):
+    """The comparator deck's records: the servo's inputs and residuals, and the held nodes' phasors at
+    10 kHz with each channel connected and with both open."""
     row = np.concatenate([[gates[0]], gates, residual])
     np.savetxt(folder / "preamp.dat", [row], header=" ".join(f"c{k}" for k in range(19)), comments="")
-    # the gates move 0.8 V and the imbalance -1 mA for each volt of shift
-    shift = blocks.LATCH_SHIFT
-    rows = [np.concatenate([[s], np.array(gates) + 0.8 * s, np.array(imbalance) - 1e-3 * s]) for s in (0, shift, 0, shift)]
-    np.savetxt(folder / "latch.dat", rows, header=" ".join(f"c{k}" for k in range(19)), comments="")
     for name, values in (("shared_i", shared["i"]), ("shared_q", shared["q"]), ("held", held["i"] + held["q"])):
         row = [1e4] + [part for value in values for part in (0.0, -value)]
         np.savetxt(folder / f"{name}.dat", [row], header="frequency", comments="")
@@ -178,14 +172,10 @@ def test_thresholds_of_each_channel(tmp_path):
     residual[3] = 0.02
     held = {"i": [1000.0] * 9, "q": [1100.0] * 9}
     shared = {"i": [600.0] * 9, "q": [605.0] * 9}
-    imbalance = [0.0] * 9
-    imbalance[2] = 5e-6
-    comparator_records(tmp_path, gates, residual, held, shared, imbalance)
+    comparator_records(tmp_path, gates, residual, held, shared)
     found = blocks.thresholds(tmp_path)
     assert found["i"][1] == pytest.approx(0.06 / 9 / 0.6, rel=1e-6)
     assert found["q"][1] == pytest.approx(0.06 / 9 / 0.55, rel=1e-6)
-    # the latch needs 5 mV more at its input, 4 mV at the gates
-    assert found["i"][2] == pytest.approx((0.06 * 2 / 9 + 0.004) / 0.6, rel=1e-6)
     # never trips within the servo's swing: the swing's end, scaled to the held sample
     assert found["i"][3] == pytest.approx(0.35 / 0.6, rel=1e-6)
 
