@@ -31,7 +31,7 @@ def first_attempts(name, plain):
     return attempts + [(typed, option) for option in plain]
 
 
-def operating_point(env, name, folder, plain, start=""):
+def operating_point(env, name, folder, plain):
     """Solve a deck's operating point alone, at the inputs that start its first analysis, and keep
     the solution as nodesets for every analysis of the deck."""
     target = pathlib.Path(env["dir"]) / folder
@@ -42,7 +42,7 @@ def operating_point(env, name, folder, plain, start=""):
         (target / "nodeset.spice").write_text(guess.read_text())
         solution.unlink(missing_ok=True)
         run.simulate(f"{name}.sp", env, controller=False, folder=folder, check=False,
-                     control=f"{option}\n{start}op\nwrnodev {solution}")
+                     control=f"{option}\nop\nwrnodev {solution}")
         log = (target / "ngspice.log").read_text(errors="replace")
         if solution.exists() and "error" not in log.lower():
             (target / "nodeset.spice").write_text(nodesets(solution))
