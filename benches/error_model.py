@@ -1,5 +1,5 @@
-"""model: block parameters from the stage, comparator and sharing decks at this corner and draw,
-then the error model's SNDR of the test sine on both channels."""
+"""model: block parameters from the stage and comparator decks at this corner and draw, then the
+error model's SNDR of the test sine on both channels."""
 
 import os
 import pathlib
@@ -31,7 +31,7 @@ def first_attempts(name, plain):
     return attempts + [(typed, option) for option in plain]
 
 
-def operating_point(env, name, folder, plain, start=""):
+def operating_point(env, name, folder, plain):
     """Solve a deck's operating point alone, at the inputs that start its first analysis, and keep
     the solution as nodesets for every analysis of the deck."""
     target = pathlib.Path(env["dir"]) / folder
@@ -42,7 +42,7 @@ def operating_point(env, name, folder, plain, start=""):
         (target / "nodeset.spice").write_text(guess.read_text())
         solution.unlink(missing_ok=True)
         run.simulate(f"{name}.sp", env, controller=False, folder=folder, check=False,
-                     control=f"{option}\n{start}op\nwrnodev {solution}")
+                     control=f"{option}\nop\nwrnodev {solution}")
         log = (target / "ngspice.log").read_text(errors="replace")
         if solution.exists() and "error" not in log.lower():
             (target / "nodeset.spice").write_text(nodesets(solution))
@@ -59,21 +59,33 @@ def nodesets(solution):
     return "".join(".nodeset " + line[4:].replace(" = ", "=") + "\n" for line in lines)
 
 
-# first point of the threshold sweep in model_comparators.sp
-SWEEP_START = -0.35
+DECKS = (("model", "stages", ["option itl1=400", "option noopiter"]),
+         ("model_comparators", "comparators", ["option noopiter", "option itl1=400"]))
+
+
+def deck(env, name, folder, plain):
+    """One run of a block deck from its corner's starting point. The draw without mismatch, which
+    make model-guesses keeps, and a draw whose run fails, first solve the operating point alone from
+    every starting point in turn (operating_point) and then run from that solution."""
+    corner = run.ROOT / f"benches/{name}_guess_{setting('CORNER', str)}.spice"
+    if noise_seed() != 0 and corner.exists():
+        target = pathlib.Path(env["dir"]) / folder
+        target.mkdir(exist_ok=True)
+        (target / "nodeset.spice").write_text(corner.read_text())
+        result = run.simulate(f"{name}.sp", env, controller=False, folder=folder, check=False)
+        text = (result / "ngspice.log").read_text(errors="replace")
+        if "error" not in text.lower().replace("reltol", "") and f"{name}_done" in text:
+            return result
+        (result / "ngspice.log").rename(result / "ngspice.first.log")
+    operating_point(env, name, folder, plain)
+    return run.simulate(f"{name}.sp", env, controller=False, folder=folder)
 
 
 def simulate(env, prefix="", instants=None):
-    """The three block decks in subfolders of the run, then the model's parameters and SNDR. With the
-    sampling instants of a transistor run, the sine is converted at those instants without noise."""
-    operating_point(env, "model", prefix + "stages", ["option itl1=400", "option noopiter"])
-    stages = run.simulate("model.sp", env, controller=False, folder=prefix + "stages")
-    operating_point(env, "model_comparators", prefix + "comparators", ["option noopiter", "option itl1=400"],
-                    start=f"alter vcin dc={SWEEP_START}\n")
-    comparators = run.simulate("model_comparators.sp", env, controller=False, folder=prefix + "comparators")
-    operating_point(env, "model_sharing", prefix + "sharing", ["option itl1=400", "option noopiter"])
-    sharing = run.simulate("model_sharing.sp", env, controller=False, folder=prefix + "sharing")
-    params = blocks.parameters(stages, comparators, sharing, setting("TEMP"))
+    """The stage and comparator decks in subfolders of the run, then the model's parameters and SNDR.
+    With the sampling instants of a transistor run, the sine is converted at those instants without noise."""
+    stages, comparators = (deck(env, name, prefix + folder, plain) for name, folder, plain in DECKS)
+    params = blocks.parameters(stages, comparators, setting("TEMP"))
     full_scale = float(env["vrefp"]) - float(env["vrefn"])
     if instants is not None:
         return params, pipeline.sndr_db(params, full_scale=full_scale, instants=instants)
@@ -95,19 +107,20 @@ def main():
             cell = stage["channels"][channel]
             print(f"stage{k}_{channel}_gain = {pipeline.stage_gain(stage, channel):.5f}")
             print(f"stage{k}_{channel}_cs_over_cf = {cell['cs_over_cf']:.5f}")
-        low, high = stage["thresholds"]
-        print(f"stage{k}_threshold_low_mv = {low * 1e3:.2f}")
-        print(f"stage{k}_threshold_high_mv = {high * 1e3:.2f}")
+            low, high = stage["thresholds"][channel]
+            print(f"stage{k}_{channel}_threshold_low_mv = {low * 1e3:.2f}")
+            print(f"stage{k}_{channel}_threshold_high_mv = {high * 1e3:.2f}")
         print(f"stage{k}_noise_mv = {stage['noise_out_v'] * 1e3:.4f}")
-    for k, threshold in enumerate(params["flash"]["thresholds"]):
-        print(f"flash{k}_threshold_mv = {threshold * 1e3:.2f}")
+    for channel in pipeline.CHANNELS:
+        for k, threshold in enumerate(params["flash"]["thresholds"][channel]):
+            print(f"flash{k}_{channel}_threshold_mv = {threshold * 1e3:.2f}")
     print(f"vref_mv = {params['vref'] * 1e3:.2f}")
 
 
 def guesses(runs, corners):
     """make model-guesses: each corner's solutions without mismatch as the next runs' starting points."""
     for corner in corners:
-        for name, folder in (("model", "stages"), ("model_comparators", "comparators"), ("model_sharing", "sharing")):
+        for name, folder, _ in DECKS:
             solution = pathlib.Path(runs) / corner / "spec/model" / corner / folder / "solution.txt"
             text = f"* generated by make model-guesses (benches/error_model.py) from {solution}\n"
             (run.ROOT / f"benches/{name}_guess_{corner}.spice").write_text(text + nodesets(solution))
