@@ -237,6 +237,7 @@ class Row:
 PAIRS = [("sump", "sumn"), ("outp", "outn"), ("vinip", "vinin"), ("vinqp", "vinqn"),
          ("xota.drn", "xota.drp"), ("xota.srn", "xota.srp")]
 GAP = "gap"
+SHIELD = "shield"
 LOCAL = ("sump", "sumn", "outp", "outn")
 
 
@@ -259,6 +260,28 @@ def with_pairs(nets):
             ordered.remove(second)
             ordered[ordered.index(first) + 1:ordered.index(first) + 1] = [GAP, second]
     return ordered
+
+
+def shielded(nets, nearest, side):
+    """The two channels' plate groups apart, with a vss shield track between them, and the group of
+    `nearest` on the side of the capacitor row that feeds the channel. The vss track of the dummies
+    stays at the edge, because a dummy stub that crossed a plate group would meet a plate stub."""
+    groups = {channel: [net for net in nets if net.startswith(channel + ".")] for channel in ("xmi", "xmq")}
+    far = "xmq" if nearest == "xmi" else "xmi"
+    if side == "below":
+        plates = groups[far] + [SHIELD] + groups[nearest]
+    else:
+        plates = groups[nearest] + [SHIELD] + groups[far]
+    start = min(nets.index(net) for net in groups["xmi"] + groups["xmq"])
+    rest = [net for net in nets if net not in plates]
+    return rest[:start] + plates + rest[start:]
+
+
+def plate_spines(nets):
+    """Q's plate spines, then vss, then I's, so that no spine of one channel runs beside one of the other."""
+    group = [net for side in "np" for plates in PLATES if plates[1] == f"xmq.ts{side}" for net in plates]
+    group += ["vss"] + [net for side in "pn" for plates in PLATES if plates[1] == f"xmi.ts{side}" for net in plates]
+    return group + [net for net in nets if net not in group]
 
 
 def main():
@@ -288,7 +311,10 @@ def main():
     grid = [[None] * 8 for _ in range(4)]
     for row, names in enumerate(quads):
         for column, cap in enumerate(names):
-            for unit, (r, c) in enumerate([(row, column), (row, 7 - column), (3 - row, column), (3 - row, 7 - column)], 1):
+            # rows 2 and 3 swap each I unit with its Q neighbour, so that over the two rows of each side a top
+            # plate lands as often beside the other channel's sampling plate as beside its feedback plate,
+            # and both channels have units at the row ends
+            for unit, (r, c) in enumerate([(row, column), (row, 7 - column), (3 - row, column ^ 1), (3 - row, 7 - (column ^ 1))], 1):
                 grid[r][c] = f"{cap}{unit}"
     array = [Row(dummies(1) + [element(name) for name in grid[r]] + dummies(1), 0.3, down=r < 2) for r in range(4)]
     dummy_top, dummy_bottom = Row(dummies(10), 0.3), Row(dummies(10), 0.3, down=False)
@@ -311,9 +337,11 @@ def main():
     cmfb_caps = Row([element(name) for name in cmfb if devices[name][0] == "cap_cmim"], 1.8)
 
     # bands from the top; a channel lists the rows that feed it from above and from below
-    bands = [("row", dummy_top), ("channel", [dummy_top], [array[3]]), ("row", array[3]), ("channel", [], [array[2]]),
-             ("row", array[2]), ("row", array[1]), ("channel", [array[1]], []), ("row", array[0]),
-             ("channel", [array[0]], [dummy_bottom]), ("row", dummy_bottom)]
+    # each channel's plate tracks run nearest the capacitors in one p row and one n row
+    bands = [("row", dummy_top), ("channel", [dummy_top], [array[3]], ("xmq", "below")), ("row", array[3]),
+             ("channel", [], [array[2]], ("xmi", "below")), ("row", array[2]), ("row", array[1]),
+             ("channel", [array[1]], [], ("xmq", "above")), ("row", array[0]),
+             ("channel", [array[0]], [dummy_bottom], ("xmi", "above")), ("row", dummy_bottom)]
     for kind, row in device_rows:
         bands += [("tap", kind, row), ("row", row), ("channel", [row], [])]
     bands += [("row", cmfb_caps), ("channel", [cmfb_caps], [])]
@@ -333,6 +361,8 @@ def main():
             lower = [net for row in below for net in row.nets()]
             nets = [net for net in upper if net not in lower] + [net for net in upper if net in lower] + [net for net in lower if net not in upper]
             nets = with_pairs(dict.fromkeys(nets))
+            if len(band) > 3:
+                nets = shielded(nets, *band[3])
             levels = {net: snap(y - n * TRACK) for n, net in enumerate(nets)}
             channels.append((levels, above + below))
             y = snap(y - (len(nets) - 1) * TRACK) - 1.0
@@ -342,11 +372,14 @@ def main():
             for net, point, layer in row.terminals():
                 stubs.append((net, point.x, point.y, levels[net], layer))
                 tracks.setdefault((net, levels[net]), []).append(point.x)
+        if SHIELD in levels:
+            reached = [x for net, level in levels.items() if net.startswith("xm") for x in tracks.get((net, level), [])]
+            tracks[("vss", levels[SHIELD])] = [min(reached), max(reached)]
 
     # spines on the right, one for each net; the summing nodes and outputs get theirs over their leftmost
     # stub, which keeps them short and apart
     right = max(row.right for _, row in device_rows + [("", row) for row in array + [cmfb_caps]]) + 2.0
-    nets = with_pairs(dict.fromkeys([net for net, _ in tracks if net not in LOCAL]))
+    nets = plate_spines(with_pairs(dict.fromkeys([net for net, _ in tracks if net not in LOCAL])))
     spines = {net: snap(right + n * TRACK) for n, net in enumerate(nets) if net != GAP}
     for net in LOCAL:
         spines[net] = min(x for (name, _), xs in tracks.items() if name == net for x in xs)

@@ -128,6 +128,37 @@ def gain_mismatch_pct(gain_i, gain_q):
     return float(100 * abs(gain_i - gain_q) / abs(mean))
 
 
+def gain_and_coupling(mirrored, equal):
+    """A channel's own gain and the slope it takes from the other channel, from its slopes with the
+    other channel driven by the mirror of its levels and by the same levels."""
+    for name, value in (("mirrored", mirrored), ("equal", equal)):
+        if not np.isfinite(value):
+            raise RecordError(f"{name} slope: not finite")
+    return (mirrored + equal) / 2, (equal - mirrored) / 2
+
+
+def channel_match(slopes):
+    """Gain mismatch and I/Q coupling in percent of the mean gain, from each channel's slopes
+    {"i": (mirrored, equal), "q": (mirrored, equal)}.
+
+    The mismatch of the mirrored pattern alone is the gain mismatch less coupling_pct, and that of
+    the equal pattern is the gain mismatch plus coupling_pct, both signed as I less Q.
+    """
+    try:
+        (gain_i, coupling_i), (gain_q, coupling_q) = (gain_and_coupling(*slopes[ch]) for ch in "iq")
+    except (KeyError, TypeError, ValueError) as error:
+        raise RecordError(f"slopes: need a mirrored and an equal slope for i and q ({error})") from None
+    mean = (gain_i + gain_q) / 2
+    if mean == 0:
+        raise RecordError("gains: mean of zero")
+    return {"gain_mismatch_pct": gain_mismatch_pct(gain_i, gain_q),
+            "signed_mismatch_pct": float(100 * (gain_i - gain_q) / mean),
+            "coupling_pct": float(100 * (coupling_i - coupling_q) / mean),
+            "coupling_i_pct": float(100 * coupling_i / mean),
+            "coupling_q_pct": float(100 * coupling_q / mean),
+            "gain_i": float(gain_i), "gain_q": float(gain_q)}
+
+
 def worst(values, larger_is_worse=True):
     """Worst of named figures: (name, value)."""
     if not values:

@@ -162,6 +162,46 @@ def test_gain_garbled():
         measure.gain([0.1, 0.2], [0.2])
 
 
+def test_gain_apart_from_coupling():
+    v = np.array([-0.03, -0.01, 0.01, 0.03])
+    gain = {"i": 1.985, "q": 1.978}
+    coupling = {"i": 0.004, "q": -0.002}
+    slopes = {}
+    for ch in "iq":
+        mirrored = gain[ch] * v + coupling[ch] * -v + 0.002
+        equal = gain[ch] * v + coupling[ch] * v + 0.002
+        slopes[ch] = (measure.gain(v, mirrored), measure.gain(v, equal))
+    match = measure.channel_match(slopes)
+    mean = (gain["i"] + gain["q"]) / 2
+    assert match["gain_i"] == pytest.approx(gain["i"])
+    assert match["gain_q"] == pytest.approx(gain["q"])
+    assert match["gain_mismatch_pct"] == pytest.approx(100 * 0.007 / mean)
+    assert match["coupling_pct"] == pytest.approx(100 * 0.006 / mean)
+    assert match["coupling_i_pct"] == pytest.approx(100 * 0.004 / mean)
+    assert match["coupling_q_pct"] == pytest.approx(-100 * 0.002 / mean)
+
+
+def test_mirrored_pattern_alone_reads_coupling_as_gain():
+    slopes = {"i": (1.980, 1.990), "q": (1.981, 1.975)}
+    match = measure.channel_match(slopes)
+    alone = measure.gain_mismatch_pct(slopes["i"][0], slopes["q"][0])
+    assert alone == pytest.approx(abs(match["signed_mismatch_pct"] - match["coupling_pct"]), rel=1e-3)
+    both = measure.gain_mismatch_pct(slopes["i"][1], slopes["q"][1])
+    assert both == pytest.approx(abs(match["signed_mismatch_pct"] + match["coupling_pct"]), rel=1e-3)
+    swapped = measure.channel_match({"i": slopes["q"], "q": slopes["i"]})
+    assert swapped["gain_mismatch_pct"] == pytest.approx(match["gain_mismatch_pct"])
+    assert swapped["coupling_pct"] == pytest.approx(-match["coupling_pct"])
+
+
+def test_channel_match_garbled():
+    with pytest.raises(measure.RecordError):
+        measure.channel_match({"i": (1.98, 1.99)})
+    with pytest.raises(measure.RecordError):
+        measure.channel_match({"i": (1.98, float("nan")), "q": (1.98, 1.99)})
+    with pytest.raises(measure.RecordError):
+        measure.channel_match({"i": (1.0, -1.0), "q": (1.0, -1.0)})
+
+
 def test_worst_in_both_orders():
     assert measure.worst({"i": 29.0, "q": 28.5}, larger_is_worse=False) == ("q", 28.5)
     assert measure.worst({"q": 28.5, "i": 29.0}, larger_is_worse=False) == ("q", 28.5)
