@@ -20,7 +20,8 @@ def settled(wave, held, vddd, vcm):
     """Residue of each channel at each level of each pattern: {"i": {"mirrored": {level: residue}, ...}, ...}.
 
     A residue belongs to the level that its channel sampled, and to the pattern set by the level that
-    the other channel sampled at the same edge. Where a level has more than one, the last is kept.
+    the other channel sampled in the same clock, I at the fall of p1e and Q at the fall of p2e after it.
+    Where a level has more than one, the last is kept.
     Each one kept must have been amplified with the middle decision and with the output common mode
     within COMMON_MODE_MV of vcm.
     """
@@ -38,8 +39,14 @@ def settled(wave, held, vddd, vcm):
             if not k.size:
                 continue
             edge = sampled[ch][k[-1]]
+            if ch == "i":
+                partner = sampled["q"][sampled["q"] > edge][:1]
+            else:
+                partner = sampled["i"][sampled["i"] < edge][-1:]
+            if not partner.size:
+                continue
             level = round(float(np.interp(edge, t, source[ch])), 6)
-            other = round(float(np.interp(edge, t, source[OTHER[ch]])), 6)
+            other = round(float(np.interp(partner[0], t, source[OTHER[ch]])), 6)
             if level == 0 or abs(abs(other) - abs(level)) > 1e-6:
                 continue
             pattern = "equal" if other == level else "mirrored"

@@ -16,18 +16,20 @@ rrefp refpsrc refp 50
 rrefn refnsrc refn 50
 
 * levels
-* Each level lasts one clock and changes in the middle of p1, away from every sampling edge. Q takes
-* the mirror of I's four levels and then the same four. I runs the same sequence twice and returns to
-* its first level, and both channels start at I's last level, so every read sees the same steps and
-* the same previous level of the other channel in both halves, with the other channel's sign.
+* Each level lasts one clock. A channel's level changes in the middle of its own amplification phase,
+* while its input switches are open, I in p2 and Q in the p1 after it, so that no input moves while
+* either channel samples or the other amplifies. Q takes the mirror of I's four levels and then the
+* same four. I runs the same sequence twice and returns to its first level, and both channels start at
+* I's last level, so in both halves each read sees the other channel at the same levels, with the
+* sign of the other channel flipped against its own, and the coupling cancels in the mean of the two.
 * In the order of the levels the sum of each level times the one before is zero, so a channel's
 * memory of its own last residue does not tilt its slope.
 * the levels are 70 mV inside the nominal thresholds, because one mismatch draw moved a threshold by more than 55 mV
-vid id 0 pwl(0 -0.030 {tlevel} -0.030 {tlevel+0.5n} -0.010 {tlevel+tper} -0.010 {tlevel+tper+0.5n} 0.030
-+ {tlevel+2*tper} 0.030 {tlevel+2*tper+0.5n} 0.010 {tlevel+3*tper} 0.010 {tlevel+3*tper+0.5n} -0.030
-+ {tlevel+4*tper} -0.030 {tlevel+4*tper+0.5n} -0.010 {tlevel+5*tper} -0.010 {tlevel+5*tper+0.5n} 0.030
-+ {tlevel+6*tper} 0.030 {tlevel+6*tper+0.5n} 0.010 {tlevel+7*tper} 0.010 {tlevel+7*tper+0.5n} -0.030
-+ {tlevel+8*tper} -0.030 {tlevel+8*tper+0.5n} -0.010)
+vid id 0 pwl(0 -0.030 {tlevel-tper/2} -0.030 {tlevel-tper/2+0.5n} -0.010 {tlevel-tper/2+tper} -0.010 {tlevel-tper/2+tper+0.5n} 0.030
++ {tlevel-tper/2+2*tper} 0.030 {tlevel-tper/2+2*tper+0.5n} 0.010 {tlevel-tper/2+3*tper} 0.010 {tlevel-tper/2+3*tper+0.5n} -0.030
++ {tlevel-tper/2+4*tper} -0.030 {tlevel-tper/2+4*tper+0.5n} -0.010 {tlevel-tper/2+5*tper} -0.010 {tlevel-tper/2+5*tper+0.5n} 0.030
++ {tlevel-tper/2+6*tper} 0.030 {tlevel-tper/2+6*tper+0.5n} 0.010 {tlevel-tper/2+7*tper} 0.010 {tlevel-tper/2+7*tper+0.5n} -0.030
++ {tlevel-tper/2+8*tper} -0.030 {tlevel-tper/2+8*tper+0.5n} -0.010)
 vqd qd 0 pwl(0 -0.030 {tlevel} -0.030 {tlevel+0.5n} 0.010 {tlevel+tper} 0.010 {tlevel+tper+0.5n} -0.030
 + {tlevel+2*tper} -0.030 {tlevel+2*tper+0.5n} -0.010 {tlevel+3*tper} -0.010 {tlevel+3*tper+0.5n} 0.030
 + {tlevel+4*tper} 0.030 {tlevel+4*tper+0.5n} -0.010 {tlevel+5*tper} -0.010 {tlevel+5*tper+0.5n} 0.030
