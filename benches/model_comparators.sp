@@ -28,13 +28,13 @@ vlo lo 0 0
 vcin cin 0 0
 ecp cinp vcm cin 0 0.5
 ecn cinn vcm cin 0 -0.5
-xc1h cinp cinn t65 t55 hi lo hi lo hi lo lo hi lo pd vbn c1hp c1hn avdd dvdd 0 comparator
-xc1l cinp cinn t55 t65 hi lo hi lo hi lo lo hi lo pd vbn c1lp c1ln avdd dvdd 0 comparator
-xc2h cinp cinn t65 t55 hi lo hi lo hi lo lo hi lo pd vbn c2hp c2hn avdd dvdd 0 comparator
-xc2l cinp cinn t55 t65 hi lo hi lo hi lo lo hi lo pd vbn c2lp c2ln avdd dvdd 0 comparator
-xc3h cinp cinn t65 t55 hi lo hi lo hi lo lo hi lo pd vbn c3hp c3hn avdd dvdd 0 comparator
-xc3l cinp cinn t55 t65 hi lo hi lo hi lo lo hi lo pd vbn c3lp c3ln avdd dvdd 0 comparator
-xfl cinp cinn f0i f1i f2i f0q f1q f2q hi lo hi lo hi lo lo hi lo lo pd vbn vcm t50 t70 avdd dvdd 0 flash
+xc1h cinp cinn t65 t55 hi lo hi lo hi lo lo hi lo lo hi hi pd vbn c1hp c1hn avdd dvdd 0 comparator
+xc1l cinp cinn t55 t65 hi lo hi lo hi lo lo hi lo lo hi hi pd vbn c1lp c1ln avdd dvdd 0 comparator
+xc2h cinp cinn t65 t55 hi lo hi lo hi lo lo hi lo lo hi hi pd vbn c2hp c2hn avdd dvdd 0 comparator
+xc2l cinp cinn t55 t65 hi lo hi lo hi lo lo hi lo lo hi hi pd vbn c2lp c2ln avdd dvdd 0 comparator
+xc3h cinp cinn t65 t55 hi lo hi lo hi lo lo hi lo lo hi hi pd vbn c3hp c3hn avdd dvdd 0 comparator
+xc3l cinp cinn t55 t65 hi lo hi lo hi lo lo hi lo lo hi hi pd vbn c3lp c3ln avdd dvdd 0 comparator
+xfl cinp cinn f0i f1i f2i f0q f1q f2q hi lo hi lo hi lo lo hi lo lo lo hi hi pd vbn vcm t50 t70 avdd dvdd 0 flash
 
 .control
 set wr_singlescale

@@ -22,8 +22,8 @@ vlo lo 0 0
 * 10 kHz: xkh with both switches open, xks with the connect switch closed. Floating nodes keep their
 * dc level through 1e9 H, open at 10 kHz.
 
-xkh vcm vcm vcm vcm lo hi hi lo lo hi lo hi lo pd vbn khp khn avdd dvdd 0 comparator
-xks vcm vcm vcm vcm lo hi hi lo hi lo lo hi lo pd vbn ksp ksn avdd dvdd 0 comparator
+xkh vcm vcm vcm vcm lo hi hi lo lo hi lo hi lo lo hi hi pd vbn khp khn avdd dvdd 0 comparator
+xks vcm vcm vcm vcm lo hi hi lo hi lo lo hi lo lo hi hi pd vbn ksp ksn avdd dvdd 0 comparator
 lkhsp xkh.sap vcm 1e9
 lkhsn xkh.san vcm 1e9
 lkhgp xkh.gp xkh.sap 1e9

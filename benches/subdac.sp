@@ -13,24 +13,28 @@ vdd_cmp dvdd_cmp 0 {vddd}
 ven en 0 pulse(0 {vddd} 20n {tedge} {tedge} {19.6n-lead} 40n)
 vamp amp 0 pulse(0 {vddd} {20n+lag} {tedge} {tedge} {19.6n-lag} 40n)
 ven1 en1 0 pwl(0 0 20n 0 {20n+tedge} {vddd} {39.6n-lead} {vddd} {39.6n-lead+tedge} 0)
+venb enb 0 pulse({vddd} 0 20n {tedge} {tedge} {19.6n-lead} 40n)
+ven1b en1b 0 pwl(0 {vddd} 20n {vddd} {20n+tedge} 0 {39.6n-lead} 0 {39.6n-lead+tedge} {vddd})
 
-* decisions through the comparator's output inverters
+* decisions through the comparator's output inverters, and their complements for the latches
 * channel i's (up, dn, z, up) arrive 1.5 ns before en rises, and channel q's
 * (dn, up, dn, dn) just after amp falls, while the latch is closed
 vhn hn 0 pwl(0 {vddd} 18.5n {vddd} 18.6n 0 40.5n 0 40.6n {vddd} 80.5n {vddd} 80.6n 0 98.5n 0 98.6n {vddd} 138.5n {vddd} 138.6n 0 160.5n 0 160.6n {vddd})
 vln ln 0 pwl(0 {vddd} 40.5n {vddd} 40.6n 0 80.5n 0 80.6n {vddd} 120.5n {vddd} 120.6n 0 138.5n 0 138.6n {vddd} 160.5n {vddd} 160.6n 0)
 xh h hn dvdd_cmp 0 sg13g2_inv_1
 xl l ln dvdd_cmp 0 sg13g2_inv_1
+xhb hb h dvdd_cmp 0 sg13g2_inv_1
+xlb lb l dvdd_cmp 0 sg13g2_inv_1
 xone one 0 dvdd_cmp 0 sg13g2_inv_1
 xzero zero dvdd_cmp dvdd_cmp 0 sg13g2_inv_1
 
 * running
-xrun h l en amp run_hq run_lq run_up run_upb run_dn run_dnb run_z run_zb dvdd_run 0 subdac
+xrun hb lb en enb amp run_hq run_lq run_up run_upb run_dn run_dnb run_z run_zb dvdd_run 0 subdac
 
 * asleep with each decision held, loaded once and then amp and en low
-xup one zero en1 0 up_hq up_lq up_up up_upb up_dn up_dnb up_z up_zb dvdd_up 0 subdac
-xdn zero one en1 0 dn_hq dn_lq dn_up dn_upb dn_dn dn_dnb dn_z dn_zb dvdd_dn 0 subdac
-xz zero zero en1 0 z_hq z_lq z_up z_upb z_dn z_dnb z_z z_zb dvdd_z 0 subdac
+xup zero one en1 en1b 0 up_hq up_lq up_up up_upb up_dn up_dnb up_z up_zb dvdd_up 0 subdac
+xdn one zero en1 en1b 0 dn_hq dn_lq dn_up dn_upb dn_dn dn_dnb dn_z dn_zb dvdd_dn 0 subdac
+xz one one en1 en1b 0 z_hq z_lq z_up z_upb z_dn z_dnb z_z z_zb dvdd_z 0 subdac
 
 * reference switch gates of one channel, and the wire to the controller
 .subckt selectload hq lq up upb dn dnb z zb

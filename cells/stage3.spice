@@ -1,4 +1,4 @@
-.subckt stage3 vinp vinn outp outn hi li hq lq p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn t55 t65 avdd dvdd vss
+.subckt stage3 vinp vinn outp outn hi li hq lq p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 sh shb shob pre preb pd vbn vbcn vbcp vbp vcmi vcm refp refn t55 t65 avdd dvdd vss
 
 * channel i, 1 unit
 xmi vinp vinn sump sumn outp outn vcmi vcm refp refn p1 p1b p1e p2 p2b upi upbi dni dnbi zi zbi avdd vss mdac
@@ -26,10 +26,11 @@ xw4 outn vss cparasitic c=20f
 
 * comparators, +vref/4 and -vref/4
 xlat lat l1 l2 dvdd vss sg13g2_or2_2
-xch vinp vinn t65 t55 p1e p1eb p2e p2eb c2 c2b c1 c1b lat pd vbn hp hn avdd dvdd vss comparator
-xcl vinp vinn t55 t65 p1e p1eb p2e p2eb c2 c2b c1 c1b lat pd vbn lp ln avdd dvdd vss comparator
+xstrobe clock lat pd dvdd vss strobe n=2
+xch vinp vinn t65 t55 p1e p1eb p2e p2eb c2 c2b c1 c1b clock sh shb shob pd vbn hp hn avdd dvdd vss comparator
+xcl vinp vinn t55 t65 p1e p1eb p2e p2eb c2 c2b c1 c1b clock sh shb shob pd vbn lp ln avdd dvdd vss comparator
 
 * held decisions and reference selects
-xsdi hp ln p2e p2 hi li upi upbi dni dnbi zi zbi dvdd vss subdac
-xsdq hp ln p1e p1 hq lq upq upbq dnq dnbq zq zbq dvdd vss subdac
+xsdi hn lp p2e p2eb p2 hi li upi upbi dni dnbi zi zbi dvdd vss subdac
+xsdq hn lp p1e p1eb p1 hq lq upq upbq dnq dnbq zq zbq dvdd vss subdac
 .ends stage3
