@@ -62,6 +62,18 @@ xclks2 clks2 lats2 pd dvdd 0 strobe n=2
 xclkf1 clkf1 latf1 pd dvdd 0 strobe n=3
 xclkf2 clkf2 latf2 pd dvdd 0 strobe n=3
 
+* latch clock of n comparators, as in the stage and flash cells
+* lat is the or of l1 and l2, and pd holds every latch in reset. The nor is 0.74 of sg13g2_nor2_2 a
+* comparator, so the clock edge is as fast as that gate's was into one comparator and its own logic.
+.subckt strobe clock lat pd dvdd vss n=2
+xinvn latb lat vss vss sg13_lv_nmos w={0.74u*n} l=0.13u ng={n} as={0.25p*n} ad={0.25p*n} ps={2.16u*n} pd={2.16u*n}
+xinvp latb lat dvdd dvdd sg13_lv_pmos w={1.12u*n} l=0.13u ng={n} as={0.38p*n} ad={0.38p*n} ps={2.92u*n} pd={2.92u*n}
+xna clock latb vss vss sg13_lv_nmos w={1.1u*n} l=0.13u ng={2*n} as={0.37p*n} ad={0.21p*n} ps={3.56u*n} pd={1.86u*n}
+xnb clock pd vss vss sg13_lv_nmos w={1.1u*n} l=0.13u ng={2*n} as={0.37p*n} ad={0.21p*n} ps={3.56u*n} pd={1.86u*n}
+xpa mid latb dvdd dvdd sg13_lv_pmos w={1.66u*n} l=0.13u ng={2*n} as={0.56p*n} ad={0.32p*n} ps={4.68u*n} pd={2.42u*n}
+xpb clock pd mid dvdd sg13_lv_pmos w={1.66u*n} l=0.13u ng={2*n} as={0.56p*n} ad={0.32p*n} ps={4.68u*n} pd={2.42u*n}
+.ends strobe
+
 * windows after each decision in p1 and in p2, and the input select
 * The select changes 3 ns after each clock edge, once the early phase has ended at every corner.
 vw1 w1 0 pulse(0 1 {8n-edge} {edge} {edge} {width} {tper})

@@ -84,26 +84,3 @@ xoutnn outn xn vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 as=0.75p ad=0.75p ps=6.
 xoutnp outn xn dvdd dvdd sg13_lv_pmos w=3.36u l=0.13u ng=3 as=1.14p ad=1.14p ps=8.76u pd=8.76u
 
 .ends comparator
-
-* latch clock of the comparators of one stage, scaled by their number n
-* lat is the or of l1 and l2, and pd holds every latch in reset. The nor is 0.74 of sg13g2_nor2_2 a
-* comparator, so the clock edge is as fast as that gate's was into one comparator and its own logic.
-.subckt strobe clock lat pd dvdd vss n=2
-xinvn latb lat vss vss sg13_lv_nmos w={0.74u*n} l=0.13u ng={n} as={0.25p*n} ad={0.25p*n} ps={2.16u*n} pd={2.16u*n}
-xinvp latb lat dvdd dvdd sg13_lv_pmos w={1.12u*n} l=0.13u ng={n} as={0.38p*n} ad={0.38p*n} ps={2.92u*n} pd={2.92u*n}
-xna clock latb vss vss sg13_lv_nmos w={1.1u*n} l=0.13u ng={2*n} as={0.37p*n} ad={0.21p*n} ps={3.56u*n} pd={1.86u*n}
-xnb clock pd vss vss sg13_lv_nmos w={1.1u*n} l=0.13u ng={2*n} as={0.37p*n} ad={0.21p*n} ps={3.56u*n} pd={1.86u*n}
-xpa mid latb dvdd dvdd sg13_lv_pmos w={1.66u*n} l=0.13u ng={2*n} as={0.56p*n} ad={0.32p*n} ps={4.68u*n} pd={2.42u*n}
-xpb clock pd mid dvdd sg13_lv_pmos w={1.66u*n} l=0.13u ng={2*n} as={0.56p*n} ad={0.32p*n} ps={4.68u*n} pd={2.42u*n}
-.ends strobe
-
-* held decision, static, transparent while en is high
-* d is the comparator's opposite output, so q has the polarity of the other one
-.subckt hold q d en enb dvdd vss
-xpassn d en s vss sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xpassp d enb s dvdd sg13_lv_pmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xqn q s vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xqp q s dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
-xkn s q vss vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u              $ keeper, weak against the output inverter that drives d
-xkp s q dvdd dvdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u            $ as xkn
-.ends hold

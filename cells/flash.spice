@@ -2,7 +2,15 @@
 
 * comparators at -vref/2, 0 and +vref/2; i tracked in p2, decided in p1
 xlat lat l1 l2 dvdd vss sg13g2_or2_2
-xstrobe clock lat pd dvdd vss strobe n=3
+* latch clock, an inverter and a nor with pd, each sized for the three comparators
+* The nor is 0.74 of sg13g2_nor2_2 a comparator, so the clock edge is as fast as that gate's was
+* into one comparator and its own logic.
+xlatbn latb lat vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 as=0.75p ad=0.75p ps=6.48u pd=6.48u
+xlatbp latb lat dvdd dvdd sg13_lv_pmos w=3.36u l=0.13u ng=3 as=1.14p ad=1.14p ps=8.76u pd=8.76u
+xclockna clock latb vss vss sg13_lv_nmos w=3.3u l=0.13u ng=6 as=1.11p ad=0.63p ps=10.68u pd=5.58u
+xclocknb clock pd vss vss sg13_lv_nmos w=3.3u l=0.13u ng=6 as=1.11p ad=0.63p ps=10.68u pd=5.58u
+xclockpa clockmid latb dvdd dvdd sg13_lv_pmos w=4.98u l=0.13u ng=6 as=1.68p ad=0.96p ps=14.04u pd=7.26u
+xclockpb clock pd clockmid dvdd sg13_lv_pmos w=4.98u l=0.13u ng=6 as=1.68p ad=0.96p ps=14.04u pd=7.26u
 xc0 vinp vinn t50 t70 p2e p2eb p1e p1eb c1 c1b c2 c2b clock sh shb shob pd vbn o0 n0 avdd dvdd vss comparator
 xc1 vinp vinn vcm vcm p2e p2eb p1e p1eb c1 c1b c2 c2b clock sh shb shob pd vbn o1 n1 avdd dvdd vss comparator
 xc2 vinp vinn t70 t50 p2e p2eb p1e p1eb c1 c1b c2 c2b clock sh shb shob pd vbn o2 n2 avdd dvdd vss comparator
@@ -15,3 +23,14 @@ xlq0 f0q n0 p2e p2eb dvdd vss hold
 xlq1 f1q n1 p2e p2eb dvdd vss hold
 xlq2 f2q n2 p2e p2eb dvdd vss hold
 .ends flash
+
+* held decision, static, transparent while en is high
+* d is the comparator's opposite output, so q has the polarity of the other one
+.subckt hold q d en enb dvdd vss
+xpassn d en s vss sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
+xpassp d enb s dvdd sg13_lv_pmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
+xqn q s vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+xqp q s dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+xkn s q vss vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u              $ keeper, weak against the output inverter that drives d
+xkp s q dvdd dvdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u            $ as xkn
+.ends hold
