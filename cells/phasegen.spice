@@ -124,7 +124,7 @@ xeq eq core1 core2 eqe dvdd vss sg13g2_nor3_2
 * comparator equalizers
 * sh rises once the rc delay after each strobe has passed the slowest decision (1.8 ns at slow_cold)
 * and falls with its connect phase, and shob also holds the preamplifier outputs through the gap.
-* The rc does not track the corners, so sh comes 1.3 to 1.6 ns after the slowest decision.
+* The rc does not track the corners, so at typical and fast_hot the short starts well after the decision.
 xrd1 l1 ld1 vss rppd w=0.5u l=40u b=0                                                   $ 21 kohm
 xcd1 ld1 vss cap_cmim w=8.5u l=8.5u                                                     $ 110 fF
 xrd2 l2 ld2 vss rppd w=0.5u l=40u b=0                                                   $ as xrd1
