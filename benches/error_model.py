@@ -115,6 +115,8 @@ def main():
         for k, threshold in enumerate(params["flash"]["thresholds"][channel]):
             print(f"flash{k}_{channel}_threshold_mv = {threshold * 1e3:.2f}")
     print(f"vref_mv = {params['vref'] * 1e3:.2f}")
+    for k, offset in enumerate(blocks.latch_offsets(pathlib.Path(env["dir"]) / "comparators"), 1):
+        print(f"comparator{k}_latch_mv = {offset * 1e3:.2f}")
 
 
 def guesses(runs, corners):

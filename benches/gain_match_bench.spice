@@ -36,22 +36,6 @@ xw1 sump vss cparasitic c=6f
 xw2 sumn vss cparasitic c=6f
 
 * sampling front ends of the two comparators, one a channel each
-xfh vinp vinn p2e p2eb p1e p1eb avdd vss comparator_front
-xfl vinp vinn p2e p2eb p1e p1eb avdd vss comparator_front
+xfh vinp vinn p2e p2eb p1e p1eb fhap fhan fhbp fhbn avdd vss comparator_sampler
+xfl vinp vinn p2e p2eb p1e p1eb flap flan flbp flbn avdd vss comparator_sampler
 .ends stage2_load
-
-* the sampling switches and capacitors of cells/comparator.spice, which this must follow
-.subckt comparator_front inp inn ta tab tb tbb avdd vss
-xtapn inp ta sap vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtapp inp tab sap avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xtann inn ta san vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtanp inn tab san avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcsap sap vss cap_cmim w=3.5u l=3.5u
-xcsan san vss cap_cmim w=3.5u l=3.5u
-xtbpn inp tb sbp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtbpp inp tbb sbp avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xtbnn inn tb sbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtbnp inn tbb sbn avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcsbp sbp vss cap_cmim w=3.5u l=3.5u
-xcsbn sbn vss cap_cmim w=3.5u l=3.5u
-.ends comparator_front

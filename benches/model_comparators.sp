@@ -44,9 +44,11 @@ xfl vcm vcm f0i f1i f2i f0q f1q f2q lo hi lo hi ca cab cb cbb lo lo lo hi hi pd 
 
 * held samples
 * Every sample and gate node is held at its comparator's own input through 1e9 H, a short at dc and
-* open at 10 kHz. While mpre is set, a servo moves each input until the preamplifier's outputs are
-* equal, so the input is the threshold at the gates.
-bd1h d1h 0 v=-v(mpre)*lim*tanh(gain*(v(xc1h.pop)-v(xc1h.pon))/lim)
+* open at 10 kHz. While mpre is set, a servo moves each input until the preamplifier's outputs differ
+* by the servo's target: zero for the preamplifier's own threshold at the gates, then the difference
+* of the latch input pair's thresholds, so that the input is the comparator's threshold at the gates.
+vt1h t1h 0 0
+bd1h d1h 0 v=-v(mpre)*lim*tanh(gain*(v(xc1h.pop)-v(xc1h.pon)-v(t1h))/lim)
 bp1h p1h 0 v=v(vcm)+0.5*v(d1h)
 bn1h n1h 0 v=v(vcm)-0.5*v(d1h)
 la1hp xc1h.sap p1h 1e9
@@ -55,7 +57,8 @@ lb1hp xc1h.sbp p1h 1e9
 lb1hn xc1h.sbn n1h 1e9
 lg1hp xc1h.gp xc1h.sap 1e9
 lg1hn xc1h.gn xc1h.san 1e9
-bd1l d1l 0 v=-v(mpre)*lim*tanh(gain*(v(xc1l.pop)-v(xc1l.pon))/lim)
+vt1l t1l 0 0
+bd1l d1l 0 v=-v(mpre)*lim*tanh(gain*(v(xc1l.pop)-v(xc1l.pon)-v(t1l))/lim)
 bp1l p1l 0 v=v(vcm)+0.5*v(d1l)
 bn1l n1l 0 v=v(vcm)-0.5*v(d1l)
 la1lp xc1l.sap p1l 1e9
@@ -64,7 +67,8 @@ lb1lp xc1l.sbp p1l 1e9
 lb1ln xc1l.sbn n1l 1e9
 lg1lp xc1l.gp xc1l.sap 1e9
 lg1ln xc1l.gn xc1l.san 1e9
-bd2h d2h 0 v=-v(mpre)*lim*tanh(gain*(v(xc2h.pop)-v(xc2h.pon))/lim)
+vt2h t2h 0 0
+bd2h d2h 0 v=-v(mpre)*lim*tanh(gain*(v(xc2h.pop)-v(xc2h.pon)-v(t2h))/lim)
 bp2h p2h 0 v=v(vcm)+0.5*v(d2h)
 bn2h n2h 0 v=v(vcm)-0.5*v(d2h)
 la2hp xc2h.sap p2h 1e9
@@ -73,7 +77,8 @@ lb2hp xc2h.sbp p2h 1e9
 lb2hn xc2h.sbn n2h 1e9
 lg2hp xc2h.gp xc2h.sap 1e9
 lg2hn xc2h.gn xc2h.san 1e9
-bd2l d2l 0 v=-v(mpre)*lim*tanh(gain*(v(xc2l.pop)-v(xc2l.pon))/lim)
+vt2l t2l 0 0
+bd2l d2l 0 v=-v(mpre)*lim*tanh(gain*(v(xc2l.pop)-v(xc2l.pon)-v(t2l))/lim)
 bp2l p2l 0 v=v(vcm)+0.5*v(d2l)
 bn2l n2l 0 v=v(vcm)-0.5*v(d2l)
 la2lp xc2l.sap p2l 1e9
@@ -82,7 +87,8 @@ lb2lp xc2l.sbp p2l 1e9
 lb2ln xc2l.sbn n2l 1e9
 lg2lp xc2l.gp xc2l.sap 1e9
 lg2ln xc2l.gn xc2l.san 1e9
-bd3h d3h 0 v=-v(mpre)*lim*tanh(gain*(v(xc3h.pop)-v(xc3h.pon))/lim)
+vt3h t3h 0 0
+bd3h d3h 0 v=-v(mpre)*lim*tanh(gain*(v(xc3h.pop)-v(xc3h.pon)-v(t3h))/lim)
 bp3h p3h 0 v=v(vcm)+0.5*v(d3h)
 bn3h n3h 0 v=v(vcm)-0.5*v(d3h)
 la3hp xc3h.sap p3h 1e9
@@ -91,7 +97,8 @@ lb3hp xc3h.sbp p3h 1e9
 lb3hn xc3h.sbn n3h 1e9
 lg3hp xc3h.gp xc3h.sap 1e9
 lg3hn xc3h.gn xc3h.san 1e9
-bd3l d3l 0 v=-v(mpre)*lim*tanh(gain*(v(xc3l.pop)-v(xc3l.pon))/lim)
+vt3l t3l 0 0
+bd3l d3l 0 v=-v(mpre)*lim*tanh(gain*(v(xc3l.pop)-v(xc3l.pon)-v(t3l))/lim)
 bp3l p3l 0 v=v(vcm)+0.5*v(d3l)
 bn3l n3l 0 v=v(vcm)-0.5*v(d3l)
 la3lp xc3l.sap p3l 1e9
@@ -100,7 +107,8 @@ lb3lp xc3l.sbp p3l 1e9
 lb3ln xc3l.sbn n3l 1e9
 lg3lp xc3l.gp xc3l.sap 1e9
 lg3ln xc3l.gn xc3l.san 1e9
-bdf0 df0 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc0.pop)-v(xfl.xc0.pon))/lim)
+vtf0 tf0 0 0
+bdf0 df0 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc0.pop)-v(xfl.xc0.pon)-v(tf0))/lim)
 bpf0 pf0 0 v=v(vcm)+0.5*v(df0)
 bnf0 nf0 0 v=v(vcm)-0.5*v(df0)
 laf0p xfl.xc0.sap pf0 1e9
@@ -109,7 +117,8 @@ lbf0p xfl.xc0.sbp pf0 1e9
 lbf0n xfl.xc0.sbn nf0 1e9
 lgf0p xfl.xc0.gp xfl.xc0.sap 1e9
 lgf0n xfl.xc0.gn xfl.xc0.san 1e9
-bdf1 df1 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc1.pop)-v(xfl.xc1.pon))/lim)
+vtf1 tf1 0 0
+bdf1 df1 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc1.pop)-v(xfl.xc1.pon)-v(tf1))/lim)
 bpf1 pf1 0 v=v(vcm)+0.5*v(df1)
 bnf1 nf1 0 v=v(vcm)-0.5*v(df1)
 laf1p xfl.xc1.sap pf1 1e9
@@ -118,7 +127,8 @@ lbf1p xfl.xc1.sbp pf1 1e9
 lbf1n xfl.xc1.sbn nf1 1e9
 lgf1p xfl.xc1.gp xfl.xc1.sap 1e9
 lgf1n xfl.xc1.gn xfl.xc1.san 1e9
-bdf2 df2 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc2.pop)-v(xfl.xc2.pon))/lim)
+vtf2 tf2 0 0
+bdf2 df2 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc2.pop)-v(xfl.xc2.pon)-v(tf2))/lim)
 bpf2 pf2 0 v=v(vcm)+0.5*v(df2)
 bnf2 nf2 0 v=v(vcm)-0.5*v(df2)
 laf2p xfl.xc2.sap pf2 1e9
@@ -176,9 +186,33 @@ set wr_vecnames
 option numdgt=9 itl1=1000
 
 * thresholds at the gates
-save v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) v(xc1h.pop) v(xc1h.pon) v(xc1l.pop) v(xc1l.pon) v(xc2h.pop) v(xc2h.pon) v(xc2l.pop) v(xc2l.pon) v(xc3h.pop) v(xc3h.pon) v(xc3l.pop) v(xc3l.pon) v(xfl.xc0.pop) v(xfl.xc0.pon) v(xfl.xc1.pop) v(xfl.xc1.pon) v(xfl.xc2.pop) v(xfl.xc2.pon)
+save v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) v(xc1h.pop) v(xc1h.pon) v(xc1l.pop) v(xc1l.pon) v(xc2h.pop) v(xc2h.pon) v(xc2l.pop) v(xc2l.pon) v(xc3h.pop) v(xc3h.pon) v(xc3l.pop) v(xc3l.pon) v(xfl.xc0.pop) v(xfl.xc0.pon) v(xfl.xc1.pop) v(xfl.xc1.pon) v(xfl.xc2.pop) v(xfl.xc2.pon) @n.xc1h.xl1.nsg13_lv_nmos[vth] @n.xc1h.xl2.nsg13_lv_nmos[vth] @n.xc1l.xl1.nsg13_lv_nmos[vth] @n.xc1l.xl2.nsg13_lv_nmos[vth] @n.xc2h.xl1.nsg13_lv_nmos[vth] @n.xc2h.xl2.nsg13_lv_nmos[vth] @n.xc2l.xl1.nsg13_lv_nmos[vth] @n.xc2l.xl2.nsg13_lv_nmos[vth] @n.xc3h.xl1.nsg13_lv_nmos[vth] @n.xc3h.xl2.nsg13_lv_nmos[vth] @n.xc3l.xl1.nsg13_lv_nmos[vth] @n.xc3l.xl2.nsg13_lv_nmos[vth] @n.xfl.xc0.xl1.nsg13_lv_nmos[vth] @n.xfl.xc0.xl2.nsg13_lv_nmos[vth] @n.xfl.xc1.xl1.nsg13_lv_nmos[vth] @n.xfl.xc1.xl2.nsg13_lv_nmos[vth] @n.xfl.xc2.xl1.nsg13_lv_nmos[vth] @n.xfl.xc2.xl2.nsg13_lv_nmos[vth] v(t1h) v(t1l) v(t2h) v(t2l) v(t3h) v(t3l) v(tf0) v(tf1) v(tf2)
 op
 wrdata $RUNDIR/preamp.dat v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) v(xc1h.pop,xc1h.pon) v(xc1l.pop,xc1l.pon) v(xc2h.pop,xc2h.pon) v(xc2l.pop,xc2l.pon) v(xc3h.pop,xc3h.pon) v(xc3l.pop,xc3l.pon) v(xfl.xc0.pop,xfl.xc0.pon) v(xfl.xc1.pop,xfl.xc1.pon) v(xfl.xc2.pop,xfl.xc2.pon)
+wrdata $RUNDIR/latch_vth.dat @n.xc1h.xl1.nsg13_lv_nmos[vth] @n.xc1h.xl2.nsg13_lv_nmos[vth] @n.xc1l.xl1.nsg13_lv_nmos[vth] @n.xc1l.xl2.nsg13_lv_nmos[vth] @n.xc2h.xl1.nsg13_lv_nmos[vth] @n.xc2h.xl2.nsg13_lv_nmos[vth] @n.xc2l.xl1.nsg13_lv_nmos[vth] @n.xc2l.xl2.nsg13_lv_nmos[vth] @n.xc3h.xl1.nsg13_lv_nmos[vth] @n.xc3h.xl2.nsg13_lv_nmos[vth] @n.xc3l.xl1.nsg13_lv_nmos[vth] @n.xc3l.xl2.nsg13_lv_nmos[vth] @n.xfl.xc0.xl1.nsg13_lv_nmos[vth] @n.xfl.xc0.xl2.nsg13_lv_nmos[vth] @n.xfl.xc1.xl1.nsg13_lv_nmos[vth] @n.xfl.xc1.xl2.nsg13_lv_nmos[vth] @n.xfl.xc2.xl1.nsg13_lv_nmos[vth] @n.xfl.xc2.xl2.nsg13_lv_nmos[vth]
+
+* latch offset: the latch decides where pop - pon equals the input pair's threshold difference,
+* taken at the operating point with the latch in reset
+let latch1h = @n.xc1h.xl1.nsg13_lv_nmos[vth] - @n.xc1h.xl2.nsg13_lv_nmos[vth]
+alter vt1h dc=$&latch1h
+let latch1l = @n.xc1l.xl1.nsg13_lv_nmos[vth] - @n.xc1l.xl2.nsg13_lv_nmos[vth]
+alter vt1l dc=$&latch1l
+let latch2h = @n.xc2h.xl1.nsg13_lv_nmos[vth] - @n.xc2h.xl2.nsg13_lv_nmos[vth]
+alter vt2h dc=$&latch2h
+let latch2l = @n.xc2l.xl1.nsg13_lv_nmos[vth] - @n.xc2l.xl2.nsg13_lv_nmos[vth]
+alter vt2l dc=$&latch2l
+let latch3h = @n.xc3h.xl1.nsg13_lv_nmos[vth] - @n.xc3h.xl2.nsg13_lv_nmos[vth]
+alter vt3h dc=$&latch3h
+let latch3l = @n.xc3l.xl1.nsg13_lv_nmos[vth] - @n.xc3l.xl2.nsg13_lv_nmos[vth]
+alter vt3l dc=$&latch3l
+let latchf0 = @n.xfl.xc0.xl1.nsg13_lv_nmos[vth] - @n.xfl.xc0.xl2.nsg13_lv_nmos[vth]
+alter vtf0 dc=$&latchf0
+let latchf1 = @n.xfl.xc1.xl1.nsg13_lv_nmos[vth] - @n.xfl.xc1.xl2.nsg13_lv_nmos[vth]
+alter vtf1 dc=$&latchf1
+let latchf2 = @n.xfl.xc2.xl1.nsg13_lv_nmos[vth] - @n.xfl.xc2.xl2.nsg13_lv_nmos[vth]
+alter vtf2 dc=$&latchf2
+op
+wrdata $RUNDIR/preamp_latch.dat v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) v(xc1h.pop,xc1h.pon)-v(t1h) v(xc1l.pop,xc1l.pon)-v(t1l) v(xc2h.pop,xc2h.pon)-v(t2h) v(xc2l.pop,xc2l.pon)-v(t2l) v(xc3h.pop,xc3h.pon)-v(t3h) v(xc3l.pop,xc3l.pon)-v(t3l) v(xfl.xc0.pop,xfl.xc0.pon)-v(tf0) v(xfl.xc1.pop,xfl.xc1.pon)-v(tf1) v(xfl.xc2.pop,xfl.xc2.pon)-v(tf2)
 
 * sharing, inputs at vcm
 save v(xc1h.sap) v(xc1h.san) v(xc1l.sap) v(xc1l.san) v(xc2h.sap) v(xc2h.san) v(xc2l.sap) v(xc2l.san) v(xc3h.sap) v(xc3h.san) v(xc3l.sap) v(xc3l.san) v(xfl.xc0.sap) v(xfl.xc0.san) v(xfl.xc1.sap) v(xfl.xc1.san) v(xfl.xc2.sap) v(xfl.xc2.san) v(xc1h.sbp) v(xc1h.sbn) v(xc1l.sbp) v(xc1l.sbn) v(xc2h.sbp) v(xc2h.sbn) v(xc2l.sbp) v(xc2l.sbn) v(xc3h.sbp) v(xc3h.sbn) v(xc3l.sbp) v(xc3l.sbn) v(xfl.xc0.sbp) v(xfl.xc0.sbn) v(xfl.xc1.sbp) v(xfl.xc1.sbn) v(xfl.xc2.sbp) v(xfl.xc2.sbn)

@@ -1,24 +1,34 @@
-.subckt comparator inp inn thp thn ta tab tb tbb ca cab cb cbb clock sh shb shob pd vbn outp outn avdd dvdd vss
+.subckt comparator_sampler inp inn ta tab tb tbb sap san sbp sbn avdd vss
 
-* channel a sample
+* channel a
 xtapn inp ta sap vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ helps below 0.5 V
 xtapp inp tab sap avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ about 14 kohm at 0.6 V slow, 0.3 ns with cs
 xtann inn ta san vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ as xtapn
 xtanp inn tab san avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xtapp
 xcsap sap vss cap_cmim w=3.5u l=3.5u                                                   $ 19 fF, kT/C 0.5 mV
 xcsan san vss cap_cmim w=3.5u l=3.5u                                                   $ as xcsap
-xcapn sap ca gp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ minimum load on the gate node
-xcapp sap cab gp avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ charges only the gate node
-xcann san ca gn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ as xcapn
-xcanp san cab gn avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xcapp
 
-* channel b sample
+* channel b
 xtbpn inp tb sbp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ as xtapn
 xtbpp inp tbb sbp avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xtapp
 xtbnn inn tb sbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ as xtapn
 xtbnp inn tbb sbn avdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xtapp
 xcsbp sbp vss cap_cmim w=3.5u l=3.5u                                                   $ as xcsap
 xcsbn sbn vss cap_cmim w=3.5u l=3.5u                                                   $ as xcsap
+.ends comparator_sampler
+
+.subckt comparator inp inn thp thn ta tab tb tbb ca cab cb cbb clock sh shb shob pd vbn outp outn avdd dvdd vss
+
+* samples of both channels
+xsample inp inn ta tab tb tbb sap san sbp sbn avdd vss comparator_sampler
+
+* connect switches, channel a
+xcapn sap ca gp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ minimum load on the gate node
+xcapp sap cab gp avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ charges only the gate node
+xcann san ca gn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ as xcapn
+xcanp san cab gn avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xcapp
+
+* connect switches, channel b
 xcbpn sbp cb gp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ as xcapn
 xcbpp sbp cbb gp avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xcapp
 xcbnn sbn cb gn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ as xcapn

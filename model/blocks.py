@@ -113,20 +113,27 @@ def servo_inputs(path):
     return data[0, 1:1 + COMPARATORS], data[0, 1 + COMPARATORS:]
 
 
-def gate_thresholds(folder):
-    """Each comparator's threshold at its preamplifier gates: the input that the servo found for equal
-    preamplifier outputs. A servo at its limit means a preamplifier that does not trip within the
-    swing, which is wider than any held sample, so the limit stands as the threshold."""
-    crossing, left = servo_inputs(pathlib.Path(folder) / "preamp.dat")
+def gate_thresholds(folder, record="preamp_latch.dat"):
+    """Each comparator's threshold at its preamplifier gates: the input that the servo found for
+    preamplifier outputs that differ by the latch input pair's threshold difference (preamp.dat: for
+    equal outputs). A servo at its limit means a preamplifier that does not trip within the swing,
+    which is wider than any held sample, so the limit stands as the threshold."""
+    crossing, left = servo_inputs(pathlib.Path(folder) / record)
     gates = []
     for k in range(COMPARATORS):
         if abs(left[k]) > 1e-3:
             if abs(crossing[k]) < 0.95 * SERVO_LIMIT:
-                raise RecordError(f"preamp.dat comparator {k + 1}: outputs {left[k] * 1e3:.2f} mV apart at the servo's point")
+                raise RecordError(f"{record} comparator {k + 1}: outputs {left[k] * 1e3:.2f} mV apart at the servo's point")
             gates.append(float(np.sign(crossing[k]) * SERVO_LIMIT))
         else:
             gates.append(float(crossing[k]))
     return gates
+
+
+def latch_offsets(folder):
+    """Each comparator's latch offset at its gates: its threshold with the latch less the preamplifier's own."""
+    return [with_latch - alone for with_latch, alone in
+            zip(gate_thresholds(folder), gate_thresholds(folder, "preamp.dat"))]
 
 
 def sharing(folder):

@@ -162,11 +162,13 @@ def test_each_channel_uses_its_own_thresholds():
     assert sndr["q"] < sndr["i"] - 3
 
 
-def comparator_records(folder, gates, residual, held, shared):
-    """The comparator deck's records: the servo's inputs and residuals, and the held nodes' phasors at
-    10 kHz with each channel connected and with both open."""
-    row = np.concatenate([[gates[0]], gates, residual])
-    np.savetxt(folder / "preamp.dat", [row], header=" ".join(f"c{k}" for k in range(19)), comments="")
+def comparator_records(folder, gates, residual, held, shared, latch=None):
+    """The comparator deck's records: the servo's inputs and residuals without and with the latch's
+    offset, and the held nodes' phasors at 10 kHz with each channel connected and with both open."""
+    latch = [0.0] * len(gates) if latch is None else latch
+    for name, inputs in (("preamp.dat", gates), ("preamp_latch.dat", np.add(gates, latch))):
+        row = np.concatenate([[inputs[0]], inputs, residual])
+        np.savetxt(folder / name, [row], header=" ".join(f"c{k}" for k in range(19)), comments="")
     for name, values in (("shared_i", shared["i"]), ("shared_q", shared["q"]), ("held", held["i"] + held["q"])):
         row = [1e4] + [part for value in values for part in (0.0, -value)]
         np.savetxt(folder / f"{name}.dat", [row], header="frequency", comments="")
@@ -196,6 +198,16 @@ def test_thresholds_of_each_channel(tmp_path):
     comparator_records(tmp_path, gates, residual, held, shared)
     with pytest.raises(blocks.RecordError, match="channel q outside"):
         blocks.thresholds(tmp_path)
+
+
+def test_latch_offset_moves_the_threshold_at_the_gates(tmp_path):
+    gates = [0.01 * k for k in range(9)]
+    latch = [0.002 * (k - 4) for k in range(9)]
+    held = {"i": [1000.0] * 9, "q": [1000.0] * 9}
+    shared = {"i": [500.0] * 9, "q": [500.0] * 9}
+    comparator_records(tmp_path, gates, [0.0] * 9, held, shared, latch)
+    assert blocks.latch_offsets(tmp_path) == pytest.approx(latch, abs=1e-12)
+    assert blocks.thresholds(tmp_path)["i"][0] == pytest.approx((gates[0] + latch[0]) / 0.5, rel=1e-9)
 
 
 def test_coarse_curve_resampled_to_the_fine_grid():
