@@ -24,6 +24,7 @@ vlo lo 0 0
 
 * phases: sample switches open, latch in reset, channel i connected (the cell's channel a)
 vmpre mpre 0 1
+vscale scale 0 0
 vconnecti connecti 0 1
 vconnectq connectq 0 0
 bca ca 0 v={vddd}*v(connecti)
@@ -47,7 +48,8 @@ xfl vcm vcm f0i f1i f2i f0q f1q f2q lo hi lo hi ca cab cb cbb lo lo lo hi hi pd 
 * open at 10 kHz. While mpre is set, a servo moves each input until the preamplifier's outputs differ
 * by the servo's target: zero for the preamplifier's own threshold at the gates, then the difference
 * of the latch input pair's thresholds, so that the input is the comparator's threshold at the gates.
-vt1h t1h 0 0
+vl1h l1h 0 0
+bt1h t1h 0 v=v(scale)*v(l1h)
 bd1h d1h 0 v=-v(mpre)*lim*tanh(gain*(v(xc1h.pop)-v(xc1h.pon)-v(t1h))/lim)
 bp1h p1h 0 v=v(vcm)+0.5*v(d1h)
 bn1h n1h 0 v=v(vcm)-0.5*v(d1h)
@@ -57,7 +59,8 @@ lb1hp xc1h.sbp p1h 1e9
 lb1hn xc1h.sbn n1h 1e9
 lg1hp xc1h.gp xc1h.sap 1e9
 lg1hn xc1h.gn xc1h.san 1e9
-vt1l t1l 0 0
+vl1l l1l 0 0
+bt1l t1l 0 v=v(scale)*v(l1l)
 bd1l d1l 0 v=-v(mpre)*lim*tanh(gain*(v(xc1l.pop)-v(xc1l.pon)-v(t1l))/lim)
 bp1l p1l 0 v=v(vcm)+0.5*v(d1l)
 bn1l n1l 0 v=v(vcm)-0.5*v(d1l)
@@ -67,7 +70,8 @@ lb1lp xc1l.sbp p1l 1e9
 lb1ln xc1l.sbn n1l 1e9
 lg1lp xc1l.gp xc1l.sap 1e9
 lg1ln xc1l.gn xc1l.san 1e9
-vt2h t2h 0 0
+vl2h l2h 0 0
+bt2h t2h 0 v=v(scale)*v(l2h)
 bd2h d2h 0 v=-v(mpre)*lim*tanh(gain*(v(xc2h.pop)-v(xc2h.pon)-v(t2h))/lim)
 bp2h p2h 0 v=v(vcm)+0.5*v(d2h)
 bn2h n2h 0 v=v(vcm)-0.5*v(d2h)
@@ -77,7 +81,8 @@ lb2hp xc2h.sbp p2h 1e9
 lb2hn xc2h.sbn n2h 1e9
 lg2hp xc2h.gp xc2h.sap 1e9
 lg2hn xc2h.gn xc2h.san 1e9
-vt2l t2l 0 0
+vl2l l2l 0 0
+bt2l t2l 0 v=v(scale)*v(l2l)
 bd2l d2l 0 v=-v(mpre)*lim*tanh(gain*(v(xc2l.pop)-v(xc2l.pon)-v(t2l))/lim)
 bp2l p2l 0 v=v(vcm)+0.5*v(d2l)
 bn2l n2l 0 v=v(vcm)-0.5*v(d2l)
@@ -87,7 +92,8 @@ lb2lp xc2l.sbp p2l 1e9
 lb2ln xc2l.sbn n2l 1e9
 lg2lp xc2l.gp xc2l.sap 1e9
 lg2ln xc2l.gn xc2l.san 1e9
-vt3h t3h 0 0
+vl3h l3h 0 0
+bt3h t3h 0 v=v(scale)*v(l3h)
 bd3h d3h 0 v=-v(mpre)*lim*tanh(gain*(v(xc3h.pop)-v(xc3h.pon)-v(t3h))/lim)
 bp3h p3h 0 v=v(vcm)+0.5*v(d3h)
 bn3h n3h 0 v=v(vcm)-0.5*v(d3h)
@@ -97,7 +103,8 @@ lb3hp xc3h.sbp p3h 1e9
 lb3hn xc3h.sbn n3h 1e9
 lg3hp xc3h.gp xc3h.sap 1e9
 lg3hn xc3h.gn xc3h.san 1e9
-vt3l t3l 0 0
+vl3l l3l 0 0
+bt3l t3l 0 v=v(scale)*v(l3l)
 bd3l d3l 0 v=-v(mpre)*lim*tanh(gain*(v(xc3l.pop)-v(xc3l.pon)-v(t3l))/lim)
 bp3l p3l 0 v=v(vcm)+0.5*v(d3l)
 bn3l n3l 0 v=v(vcm)-0.5*v(d3l)
@@ -107,7 +114,8 @@ lb3lp xc3l.sbp p3l 1e9
 lb3ln xc3l.sbn n3l 1e9
 lg3lp xc3l.gp xc3l.sap 1e9
 lg3ln xc3l.gn xc3l.san 1e9
-vtf0 tf0 0 0
+vlf0 lf0 0 0
+btf0 tf0 0 v=v(scale)*v(lf0)
 bdf0 df0 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc0.pop)-v(xfl.xc0.pon)-v(tf0))/lim)
 bpf0 pf0 0 v=v(vcm)+0.5*v(df0)
 bnf0 nf0 0 v=v(vcm)-0.5*v(df0)
@@ -117,7 +125,8 @@ lbf0p xfl.xc0.sbp pf0 1e9
 lbf0n xfl.xc0.sbn nf0 1e9
 lgf0p xfl.xc0.gp xfl.xc0.sap 1e9
 lgf0n xfl.xc0.gn xfl.xc0.san 1e9
-vtf1 tf1 0 0
+vlf1 lf1 0 0
+btf1 tf1 0 v=v(scale)*v(lf1)
 bdf1 df1 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc1.pop)-v(xfl.xc1.pon)-v(tf1))/lim)
 bpf1 pf1 0 v=v(vcm)+0.5*v(df1)
 bnf1 nf1 0 v=v(vcm)-0.5*v(df1)
@@ -127,7 +136,8 @@ lbf1p xfl.xc1.sbp pf1 1e9
 lbf1n xfl.xc1.sbn nf1 1e9
 lgf1p xfl.xc1.gp xfl.xc1.sap 1e9
 lgf1n xfl.xc1.gn xfl.xc1.san 1e9
-vtf2 tf2 0 0
+vlf2 lf2 0 0
+btf2 tf2 0 v=v(scale)*v(lf2)
 bdf2 df2 0 v=-v(mpre)*lim*tanh(gain*(v(xfl.xc2.pop)-v(xfl.xc2.pon)-v(tf2))/lim)
 bpf2 pf2 0 v=v(vcm)+0.5*v(df2)
 bnf2 nf2 0 v=v(vcm)-0.5*v(df2)
@@ -192,26 +202,27 @@ wrdata $RUNDIR/preamp.dat v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1
 wrdata $RUNDIR/latch_vth.dat @n.xc1h.xl1.nsg13_lv_nmos[vth] @n.xc1h.xl2.nsg13_lv_nmos[vth] @n.xc1l.xl1.nsg13_lv_nmos[vth] @n.xc1l.xl2.nsg13_lv_nmos[vth] @n.xc2h.xl1.nsg13_lv_nmos[vth] @n.xc2h.xl2.nsg13_lv_nmos[vth] @n.xc2l.xl1.nsg13_lv_nmos[vth] @n.xc2l.xl2.nsg13_lv_nmos[vth] @n.xc3h.xl1.nsg13_lv_nmos[vth] @n.xc3h.xl2.nsg13_lv_nmos[vth] @n.xc3l.xl1.nsg13_lv_nmos[vth] @n.xc3l.xl2.nsg13_lv_nmos[vth] @n.xfl.xc0.xl1.nsg13_lv_nmos[vth] @n.xfl.xc0.xl2.nsg13_lv_nmos[vth] @n.xfl.xc1.xl1.nsg13_lv_nmos[vth] @n.xfl.xc1.xl2.nsg13_lv_nmos[vth] @n.xfl.xc2.xl1.nsg13_lv_nmos[vth] @n.xfl.xc2.xl2.nsg13_lv_nmos[vth]
 
 * latch offset: the latch decides where pop - pon equals the input pair's threshold difference,
-* taken at the operating point with the latch in reset
+* taken at the operating point with the latch in reset. The targets are stepped in from zero, because
+* a fresh operating point at the full targets slips into the bias cell's zero-current state.
 let latch1h = @n.xc1h.xl1.nsg13_lv_nmos[vth] - @n.xc1h.xl2.nsg13_lv_nmos[vth]
-alter vt1h dc=$&latch1h
+alter vl1h dc=$&latch1h
 let latch1l = @n.xc1l.xl1.nsg13_lv_nmos[vth] - @n.xc1l.xl2.nsg13_lv_nmos[vth]
-alter vt1l dc=$&latch1l
+alter vl1l dc=$&latch1l
 let latch2h = @n.xc2h.xl1.nsg13_lv_nmos[vth] - @n.xc2h.xl2.nsg13_lv_nmos[vth]
-alter vt2h dc=$&latch2h
+alter vl2h dc=$&latch2h
 let latch2l = @n.xc2l.xl1.nsg13_lv_nmos[vth] - @n.xc2l.xl2.nsg13_lv_nmos[vth]
-alter vt2l dc=$&latch2l
+alter vl2l dc=$&latch2l
 let latch3h = @n.xc3h.xl1.nsg13_lv_nmos[vth] - @n.xc3h.xl2.nsg13_lv_nmos[vth]
-alter vt3h dc=$&latch3h
+alter vl3h dc=$&latch3h
 let latch3l = @n.xc3l.xl1.nsg13_lv_nmos[vth] - @n.xc3l.xl2.nsg13_lv_nmos[vth]
-alter vt3l dc=$&latch3l
+alter vl3l dc=$&latch3l
 let latchf0 = @n.xfl.xc0.xl1.nsg13_lv_nmos[vth] - @n.xfl.xc0.xl2.nsg13_lv_nmos[vth]
-alter vtf0 dc=$&latchf0
+alter vlf0 dc=$&latchf0
 let latchf1 = @n.xfl.xc1.xl1.nsg13_lv_nmos[vth] - @n.xfl.xc1.xl2.nsg13_lv_nmos[vth]
-alter vtf1 dc=$&latchf1
+alter vlf1 dc=$&latchf1
 let latchf2 = @n.xfl.xc2.xl1.nsg13_lv_nmos[vth] - @n.xfl.xc2.xl2.nsg13_lv_nmos[vth]
-alter vtf2 dc=$&latchf2
-op
+alter vlf2 dc=$&latchf2
+dc vscale 0 1 0.25
 wrdata $RUNDIR/preamp_latch.dat v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(df0) v(df1) v(df2) v(xc1h.pop,xc1h.pon)-v(t1h) v(xc1l.pop,xc1l.pon)-v(t1l) v(xc2h.pop,xc2h.pon)-v(t2h) v(xc2l.pop,xc2l.pon)-v(t2l) v(xc3h.pop,xc3h.pon)-v(t3h) v(xc3l.pop,xc3l.pon)-v(t3l) v(xfl.xc0.pop,xfl.xc0.pon)-v(tf0) v(xfl.xc1.pop,xfl.xc1.pon)-v(tf1) v(xfl.xc2.pop,xfl.xc2.pon)-v(tf2)
 
 * sharing, inputs at vcm

@@ -108,9 +108,10 @@ SERVO_LIMIT = 0.35
 
 
 def servo_inputs(path):
-    """The servo's input of each comparator and what is left of the quantity that it nulls."""
+    """The servo's input of each comparator and what is left of the quantity that it nulls, at the
+    record's last point (the full targets of a stepped record)."""
     data = read(path, 1 + 2 * COMPARATORS)
-    return data[0, 1:1 + COMPARATORS], data[0, 1 + COMPARATORS:]
+    return data[-1, 1:1 + COMPARATORS], data[-1, 1 + COMPARATORS:]
 
 
 def gate_thresholds(folder, record="preamp_latch.dat"):
