@@ -4,7 +4,7 @@ model: each stage's network at dc and ac, and its amplifier noise
 
 * starting point
 * The bench first solves the operating point alone, from this corner's solution without mismatch or
-* from the guesses in model_guess.spice, and writes it here as nodesets, so that each analysis below
+* from the guesses in guesses/model.spice, and writes it here as nodesets, so that each analysis below
 * converges in a few iterations.
 .include $RUNDIR/nodeset.spice
 

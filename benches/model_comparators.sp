@@ -4,7 +4,7 @@ model: comparator thresholds at the preamplifier gates and each channel's charge
 
 * starting point
 * The bench solves the first operating point from this corner's solution without mismatch
-* (model_comparators_guess_CORNER.spice), or from model_comparators_guess.spice, as nodesets.
+* (guesses/model_comparators_CORNER.spice), or from guesses/model_comparators.spice, as nodesets.
 .include $RUNDIR/nodeset.spice
 
 .param gain=1e3 lim=0.35
