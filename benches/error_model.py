@@ -117,6 +117,7 @@ def main():
     print(f"vref_mv = {params['vref'] * 1e3:.2f}")
     for k, offset in enumerate(blocks.latch_offsets(pathlib.Path(env["dir"]) / "comparators"), 1):
         print(f"comparator{k}_latch_mv = {offset * 1e3:.2f}")
+    print(f"cpu_s = {run.cpu_seconds():.1f}")
 
 
 def guesses(runs, corners):

@@ -85,6 +85,7 @@ def main():
     for ch in "iq":
         for pattern, slope in zip(PATTERNS, slopes[ch]):
             print(f"gain_{ch}_{pattern} = {slope:.5f}")
+    print(f"cpu_s = {run.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
