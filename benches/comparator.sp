@@ -30,7 +30,7 @@ ibias avdd vbn 10u
 xbias vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * phases with the rest of the converter as load
-xphase clk pd dvdd p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq sh shb shob dvdd 0 phasegen
+xphase clk pd dvdd p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq dvdd 0 phasegen
 xlp1 p1 0 cparasitic c=0.55p
 xlp1b p1b 0 cparasitic c=0.55p
 xlp2 p2 0 cparasitic c=0.55p
@@ -48,31 +48,12 @@ xll2 l2 0 cparasitic c=0.12p
 xlpre pre 0 cparasitic c=0.12p
 xlpreb preb 0 cparasitic c=0.12p
 xlclkg clkg 0 cparasitic c=20f
-xlsh sh 0 cparasitic c=40f
-xlshb shb 0 cparasitic c=40f
-xlshob shob 0 cparasitic c=40f
 
-* strobes, one or2 and latch clock a stage pair and one for the flash, as in the cells
+* strobes, one or2 a stage pair and one for the flash, as in the cells
 xlats1 lats1 l1 l2 dvdd 0 sg13g2_or2_2
 xlats2 lats2 l1 l2 dvdd 0 sg13g2_or2_2
 xlatf1 latf1 l1 l2 dvdd 0 sg13g2_or2_2
 xlatf2 latf2 l1 l2 dvdd 0 sg13g2_or2_2
-xclks1 clks1 lats1 pd dvdd 0 strobe n=2
-xclks2 clks2 lats2 pd dvdd 0 strobe n=2
-xclkf1 clkf1 latf1 pd dvdd 0 strobe n=3
-xclkf2 clkf2 latf2 pd dvdd 0 strobe n=3
-
-* latch clock of n comparators, as in the stage and flash cells
-* lat is the or of l1 and l2, and pd holds every latch in reset. The nor is 0.74 of sg13g2_nor2_2 a
-* comparator, so the clock edge is as fast as that gate's was into one comparator and its own logic.
-.subckt strobe clock lat pd dvdd vss n=2
-xinvn latb lat vss vss sg13_lv_nmos w={0.74u*n} l=0.13u ng={n} as={0.25p*n} ad={0.25p*n} ps={2.16u*n} pd={2.16u*n}
-xinvp latb lat dvdd dvdd sg13_lv_pmos w={1.12u*n} l=0.13u ng={n} as={0.38p*n} ad={0.38p*n} ps={2.92u*n} pd={2.92u*n}
-xna clock latb vss vss sg13_lv_nmos w={1.1u*n} l=0.13u ng={2*n} as={0.37p*n} ad={0.21p*n} ps={3.56u*n} pd={1.86u*n}
-xnb clock pd vss vss sg13_lv_nmos w={1.1u*n} l=0.13u ng={2*n} as={0.37p*n} ad={0.21p*n} ps={3.56u*n} pd={1.86u*n}
-xpa mid latb dvdd dvdd sg13_lv_pmos w={1.66u*n} l=0.13u ng={2*n} as={0.56p*n} ad={0.32p*n} ps={4.68u*n} pd={2.42u*n}
-xpb clock pd mid dvdd sg13_lv_pmos w={1.66u*n} l=0.13u ng={2*n} as={0.56p*n} ad={0.32p*n} ps={4.68u*n} pd={2.42u*n}
-.ends strobe
 
 * windows after each decision in p1 and in p2, and the input select
 * The select changes 3 ns after each clock edge, once the early phase has ended at every corner.
@@ -100,22 +81,22 @@ xwn outn 0 cparasitic c=8f
 vvcm vcmin 0 {vcm}
 
 * stage pairs, +vref/4 and -vref/4, wired as in stage 1
-xh1 hp1 hn1 t65 t55 p1e p1eb p2e p2eb c2 c2b c1 c1b clks1 sh shb shob pd vbn oh1 nh1 avdd dvdd 0 comparator
-xl1 lp1 ln1 t55 t65 p1e p1eb p2e p2eb c2 c2b c1 c1b clks1 sh shb shob pd vbn ol1 nl1 avdd dvdd 0 comparator
-xh2 hp2 hn2 t65 t55 p1e p1eb p2e p2eb c2 c2b c1 c1b clks2 sh shb shob pd vbn oh2 nh2 avdd dvdd 0 comparator
-xl2 lp2 ln2 t55 t65 p1e p1eb p2e p2eb c2 c2b c1 c1b clks2 sh shb shob pd vbn ol2 nl2 avdd dvdd 0 comparator
+xh1 hp1 hn1 t65 t55 p1e p1eb p2e p2eb c2 c2b c1 c1b lats1 pd vbn oh1 nh1 avdd dvdd 0 comparator
+xl1 lp1 ln1 t55 t65 p1e p1eb p2e p2eb c2 c2b c1 c1b lats1 pd vbn ol1 nl1 avdd dvdd 0 comparator
+xh2 hp2 hn2 t65 t55 p1e p1eb p2e p2eb c2 c2b c1 c1b lats2 pd vbn oh2 nh2 avdd dvdd 0 comparator
+xl2 lp2 ln2 t55 t65 p1e p1eb p2e p2eb c2 c2b c1 c1b lats2 pd vbn ol2 nl2 avdd dvdd 0 comparator
 xsh1 hp1 hn1 oh1 nh1 w1 sel dprobe vcmin search tap={tap1} other={-fs} phase=1
 xsl1 lp1 ln1 ol1 nl1 w1 sel dprobe vcmin search tap={-tap1} other={fs} phase=1
 xsh2 hp2 hn2 oh2 nh2 w2 sel dprobe vcmin search tap={tap1} other={-fs} phase=2
 xsl2 lp2 ln2 ol2 nl2 w2 sel dprobe vcmin search tap={-tap1} other={fs} phase=2
 
 * flash, -vref/2, 0 and +vref/2
-xb1 bp1 bn1 t50 t70 p2e p2eb p1e p1eb c1 c1b c2 c2b clkf1 sh shb shob pd vbn ob1 nb1 avdd dvdd 0 comparator
-xz1 zp1 zn1 vcm vcm p2e p2eb p1e p1eb c1 c1b c2 c2b clkf1 sh shb shob pd vbn oz1 nz1 avdd dvdd 0 comparator
-xt1 tp1 tn1 t70 t50 p2e p2eb p1e p1eb c1 c1b c2 c2b clkf1 sh shb shob pd vbn ot1 nt1 avdd dvdd 0 comparator
-xb2 bp2 bn2 t50 t70 p2e p2eb p1e p1eb c1 c1b c2 c2b clkf2 sh shb shob pd vbn ob2 nb2 avdd dvdd 0 comparator
-xz2 zp2 zn2 vcm vcm p2e p2eb p1e p1eb c1 c1b c2 c2b clkf2 sh shb shob pd vbn oz2 nz2 avdd dvdd 0 comparator
-xt2 tp2 tn2 t70 t50 p2e p2eb p1e p1eb c1 c1b c2 c2b clkf2 sh shb shob pd vbn ot2 nt2 avdd dvdd 0 comparator
+xb1 bp1 bn1 t50 t70 p2e p2eb p1e p1eb c1 c1b c2 c2b latf1 pd vbn ob1 nb1 avdd dvdd 0 comparator
+xz1 zp1 zn1 vcm vcm p2e p2eb p1e p1eb c1 c1b c2 c2b latf1 pd vbn oz1 nz1 avdd dvdd 0 comparator
+xt1 tp1 tn1 t70 t50 p2e p2eb p1e p1eb c1 c1b c2 c2b latf1 pd vbn ot1 nt1 avdd dvdd 0 comparator
+xb2 bp2 bn2 t50 t70 p2e p2eb p1e p1eb c1 c1b c2 c2b latf2 pd vbn ob2 nb2 avdd dvdd 0 comparator
+xz2 zp2 zn2 vcm vcm p2e p2eb p1e p1eb c1 c1b c2 c2b latf2 pd vbn oz2 nz2 avdd dvdd 0 comparator
+xt2 tp2 tn2 t70 t50 p2e p2eb p1e p1eb c1 c1b c2 c2b latf2 pd vbn ot2 nt2 avdd dvdd 0 comparator
 xsb1 bp1 bn1 ob1 nb1 w1 sel dprobe vcmin search tap={-tap2} other={fs} phase=1
 xsz1 zp1 zn1 oz1 nz1 w1 sel dprobe vcmin search tap=0 other={-fs} phase=1
 xst1 tp1 tn1 ot1 nt1 w1 sel dprobe vcmin search tap={tap2} other={-fs} phase=1

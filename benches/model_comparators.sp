@@ -35,13 +35,13 @@ bcbb cbb 0 v={vddd}*(1-v(connectq))
 * comparators
 * Mismatch is drawn instance by instance in netlist order, so a new device placed ahead of these
 * changes every draw.
-xc1h p1h n1h t65 t55 lo hi lo hi ca cab cb cbb lo lo hi hi pd vbn o1h b1h avdd dvdd 0 comparator
-xc1l p1l n1l t55 t65 lo hi lo hi ca cab cb cbb lo lo hi hi pd vbn o1l b1l avdd dvdd 0 comparator
-xc2h p2h n2h t65 t55 lo hi lo hi ca cab cb cbb lo lo hi hi pd vbn o2h b2h avdd dvdd 0 comparator
-xc2l p2l n2l t55 t65 lo hi lo hi ca cab cb cbb lo lo hi hi pd vbn o2l b2l avdd dvdd 0 comparator
-xc3h p3h n3h t65 t55 lo hi lo hi ca cab cb cbb lo lo hi hi pd vbn o3h b3h avdd dvdd 0 comparator
-xc3l p3l n3l t55 t65 lo hi lo hi ca cab cb cbb lo lo hi hi pd vbn o3l b3l avdd dvdd 0 comparator
-xfl vcm vcm f0i f1i f2i f0q f1q f2q lo hi lo hi ca cab cb cbb lo lo lo hi hi pd vbn vcm t50 t70 avdd dvdd 0 flash
+xc1h p1h n1h t65 t55 lo hi lo hi ca cab cb cbb lo pd vbn o1h b1h avdd dvdd 0 comparator
+xc1l p1l n1l t55 t65 lo hi lo hi ca cab cb cbb lo pd vbn o1l b1l avdd dvdd 0 comparator
+xc2h p2h n2h t65 t55 lo hi lo hi ca cab cb cbb lo pd vbn o2h b2h avdd dvdd 0 comparator
+xc2l p2l n2l t55 t65 lo hi lo hi ca cab cb cbb lo pd vbn o2l b2l avdd dvdd 0 comparator
+xc3h p3h n3h t65 t55 lo hi lo hi ca cab cb cbb lo pd vbn o3h b3h avdd dvdd 0 comparator
+xc3l p3l n3l t55 t65 lo hi lo hi ca cab cb cbb lo pd vbn o3l b3l avdd dvdd 0 comparator
+xfl vcm vcm f0i f1i f2i f0q f1q f2q lo hi lo hi ca cab cb cbb lo lo pd vbn vcm t50 t70 avdd dvdd 0 flash
 
 * held samples
 * Every sample and gate node is held at its comparator's own input through 1e9 H, a short at dc and

@@ -32,7 +32,7 @@ vpd5 pdsrc5 0 pwl(0 {vddd} 129.9n {vddd} 130.4n 0 300n 0 300.5n {vddd})
 rpd5 pdsrc5 pd5 50
 
 * asleep with the clock running, and with it stopped low
-xsleep clk pdh dvdd_sleep dvdd_sleep sleep_p1 sleep_p1b sleep_p2 sleep_p2b sleep_p1e sleep_p1eb sleep_p2e sleep_p2eb sleep_c1 sleep_c1b sleep_c2 sleep_c2b sleep_l1 sleep_l2 sleep_pre sleep_preb sleep_clkg sleep_eq sleep_sh sleep_shb sleep_shob dvdd_sleep 0 phasegen
+xsleep clk pdh dvdd_sleep dvdd_sleep sleep_p1 sleep_p1b sleep_p2 sleep_p2b sleep_p1e sleep_p1eb sleep_p2e sleep_p2eb sleep_c1 sleep_c1b sleep_c2 sleep_c2b sleep_l1 sleep_l2 sleep_pre sleep_preb sleep_clkg sleep_eq dvdd_sleep 0 phasegen
 xlsleep_p1 sleep_p1 0 cparasitic c=0.55p
 xlsleep_p1b sleep_p1b 0 cparasitic c=0.55p
 xlsleep_p2 sleep_p2 0 cparasitic c=0.55p
@@ -50,7 +50,7 @@ xlsleep_l2 sleep_l2 0 cparasitic c=0.12p
 xlsleep_pre sleep_pre 0 cparasitic c=0.12p
 xlsleep_preb sleep_preb 0 cparasitic c=0.12p
 xlsleep_clkg sleep_clkg 0 cparasitic c=20f
-xstopped 0 pdh dvdd_stopped dvdd_stopped stopped_p1 stopped_p1b stopped_p2 stopped_p2b stopped_p1e stopped_p1eb stopped_p2e stopped_p2eb stopped_c1 stopped_c1b stopped_c2 stopped_c2b stopped_l1 stopped_l2 stopped_pre stopped_preb stopped_clkg stopped_eq stopped_sh stopped_shb stopped_shob dvdd_stopped 0 phasegen
+xstopped 0 pdh dvdd_stopped dvdd_stopped stopped_p1 stopped_p1b stopped_p2 stopped_p2b stopped_p1e stopped_p1eb stopped_p2e stopped_p2eb stopped_c1 stopped_c1b stopped_c2 stopped_c2b stopped_l1 stopped_l2 stopped_pre stopped_preb stopped_clkg stopped_eq dvdd_stopped 0 phasegen
 xlstopped_p1 stopped_p1 0 cparasitic c=0.55p
 xlstopped_p1b stopped_p1b 0 cparasitic c=0.55p
 xlstopped_p2 stopped_p2 0 cparasitic c=0.55p
@@ -70,7 +70,7 @@ xlstopped_preb stopped_preb 0 cparasitic c=0.12p
 xlstopped_clkg stopped_clkg 0 cparasitic c=20f
 
 * released at points through the clock cycle, asleep again once measured
-xrel0 clk pd0 dvdd_rel0 dvdd_rel0 rel0_p1 rel0_p1b rel0_p2 rel0_p2b rel0_p1e rel0_p1eb rel0_p2e rel0_p2eb rel0_c1 rel0_c1b rel0_c2 rel0_c2b rel0_l1 rel0_l2 rel0_pre rel0_preb rel0_clkg rel0_eq rel0_sh rel0_shb rel0_shob dvdd_rel0 0 phasegen
+xrel0 clk pd0 dvdd_rel0 dvdd_rel0 rel0_p1 rel0_p1b rel0_p2 rel0_p2b rel0_p1e rel0_p1eb rel0_p2e rel0_p2eb rel0_c1 rel0_c1b rel0_c2 rel0_c2b rel0_l1 rel0_l2 rel0_pre rel0_preb rel0_clkg rel0_eq dvdd_rel0 0 phasegen
 xlrel0_p1 rel0_p1 0 cparasitic c=0.55p
 xlrel0_p1b rel0_p1b 0 cparasitic c=0.55p
 xlrel0_p2 rel0_p2 0 cparasitic c=0.55p
@@ -89,7 +89,7 @@ xlrel0_pre rel0_pre 0 cparasitic c=0.12p
 xlrel0_preb rel0_preb 0 cparasitic c=0.12p
 xlrel0_clkg rel0_clkg 0 cparasitic c=20f
 
-xrel1 clk pd1 dvdd_rel1 dvdd_rel1 rel1_p1 rel1_p1b rel1_p2 rel1_p2b rel1_p1e rel1_p1eb rel1_p2e rel1_p2eb rel1_c1 rel1_c1b rel1_c2 rel1_c2b rel1_l1 rel1_l2 rel1_pre rel1_preb rel1_clkg rel1_eq rel1_sh rel1_shb rel1_shob dvdd_rel1 0 phasegen
+xrel1 clk pd1 dvdd_rel1 dvdd_rel1 rel1_p1 rel1_p1b rel1_p2 rel1_p2b rel1_p1e rel1_p1eb rel1_p2e rel1_p2eb rel1_c1 rel1_c1b rel1_c2 rel1_c2b rel1_l1 rel1_l2 rel1_pre rel1_preb rel1_clkg rel1_eq dvdd_rel1 0 phasegen
 xlrel1_p1 rel1_p1 0 cparasitic c=0.55p
 xlrel1_p1b rel1_p1b 0 cparasitic c=0.55p
 xlrel1_p2 rel1_p2 0 cparasitic c=0.55p
@@ -108,7 +108,7 @@ xlrel1_pre rel1_pre 0 cparasitic c=0.12p
 xlrel1_preb rel1_preb 0 cparasitic c=0.12p
 xlrel1_clkg rel1_clkg 0 cparasitic c=20f
 
-xrel2 clk pd2 dvdd_rel2 dvdd_rel2 rel2_p1 rel2_p1b rel2_p2 rel2_p2b rel2_p1e rel2_p1eb rel2_p2e rel2_p2eb rel2_c1 rel2_c1b rel2_c2 rel2_c2b rel2_l1 rel2_l2 rel2_pre rel2_preb rel2_clkg rel2_eq rel2_sh rel2_shb rel2_shob dvdd_rel2 0 phasegen
+xrel2 clk pd2 dvdd_rel2 dvdd_rel2 rel2_p1 rel2_p1b rel2_p2 rel2_p2b rel2_p1e rel2_p1eb rel2_p2e rel2_p2eb rel2_c1 rel2_c1b rel2_c2 rel2_c2b rel2_l1 rel2_l2 rel2_pre rel2_preb rel2_clkg rel2_eq dvdd_rel2 0 phasegen
 xlrel2_p1 rel2_p1 0 cparasitic c=0.55p
 xlrel2_p1b rel2_p1b 0 cparasitic c=0.55p
 xlrel2_p2 rel2_p2 0 cparasitic c=0.55p
@@ -127,7 +127,7 @@ xlrel2_pre rel2_pre 0 cparasitic c=0.12p
 xlrel2_preb rel2_preb 0 cparasitic c=0.12p
 xlrel2_clkg rel2_clkg 0 cparasitic c=20f
 
-xrel3 clk pd3 dvdd_rel3 dvdd_rel3 rel3_p1 rel3_p1b rel3_p2 rel3_p2b rel3_p1e rel3_p1eb rel3_p2e rel3_p2eb rel3_c1 rel3_c1b rel3_c2 rel3_c2b rel3_l1 rel3_l2 rel3_pre rel3_preb rel3_clkg rel3_eq rel3_sh rel3_shb rel3_shob dvdd_rel3 0 phasegen
+xrel3 clk pd3 dvdd_rel3 dvdd_rel3 rel3_p1 rel3_p1b rel3_p2 rel3_p2b rel3_p1e rel3_p1eb rel3_p2e rel3_p2eb rel3_c1 rel3_c1b rel3_c2 rel3_c2b rel3_l1 rel3_l2 rel3_pre rel3_preb rel3_clkg rel3_eq dvdd_rel3 0 phasegen
 xlrel3_p1 rel3_p1 0 cparasitic c=0.55p
 xlrel3_p1b rel3_p1b 0 cparasitic c=0.55p
 xlrel3_p2 rel3_p2 0 cparasitic c=0.55p
@@ -146,7 +146,7 @@ xlrel3_pre rel3_pre 0 cparasitic c=0.12p
 xlrel3_preb rel3_preb 0 cparasitic c=0.12p
 xlrel3_clkg rel3_clkg 0 cparasitic c=20f
 
-xrel4 clk pd4 dvdd_rel4 dvdd_rel4 rel4_p1 rel4_p1b rel4_p2 rel4_p2b rel4_p1e rel4_p1eb rel4_p2e rel4_p2eb rel4_c1 rel4_c1b rel4_c2 rel4_c2b rel4_l1 rel4_l2 rel4_pre rel4_preb rel4_clkg rel4_eq rel4_sh rel4_shb rel4_shob dvdd_rel4 0 phasegen
+xrel4 clk pd4 dvdd_rel4 dvdd_rel4 rel4_p1 rel4_p1b rel4_p2 rel4_p2b rel4_p1e rel4_p1eb rel4_p2e rel4_p2eb rel4_c1 rel4_c1b rel4_c2 rel4_c2b rel4_l1 rel4_l2 rel4_pre rel4_preb rel4_clkg rel4_eq dvdd_rel4 0 phasegen
 xlrel4_p1 rel4_p1 0 cparasitic c=0.55p
 xlrel4_p1b rel4_p1b 0 cparasitic c=0.55p
 xlrel4_p2 rel4_p2 0 cparasitic c=0.55p
@@ -165,7 +165,7 @@ xlrel4_pre rel4_pre 0 cparasitic c=0.12p
 xlrel4_preb rel4_preb 0 cparasitic c=0.12p
 xlrel4_clkg rel4_clkg 0 cparasitic c=20f
 
-xrel5 clk pd5 dvdd_rel5 dvdd_rel5 rel5_p1 rel5_p1b rel5_p2 rel5_p2b rel5_p1e rel5_p1eb rel5_p2e rel5_p2eb rel5_c1 rel5_c1b rel5_c2 rel5_c2b rel5_l1 rel5_l2 rel5_pre rel5_preb rel5_clkg rel5_eq rel5_sh rel5_shb rel5_shob dvdd_rel5 0 phasegen
+xrel5 clk pd5 dvdd_rel5 dvdd_rel5 rel5_p1 rel5_p1b rel5_p2 rel5_p2b rel5_p1e rel5_p1eb rel5_p2e rel5_p2eb rel5_c1 rel5_c1b rel5_c2 rel5_c2b rel5_l1 rel5_l2 rel5_pre rel5_preb rel5_clkg rel5_eq dvdd_rel5 0 phasegen
 xlrel5_p1 rel5_p1 0 cparasitic c=0.55p
 xlrel5_p1b rel5_p1b 0 cparasitic c=0.55p
 xlrel5_p2 rel5_p2 0 cparasitic c=0.55p

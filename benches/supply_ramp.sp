@@ -17,7 +17,7 @@ rclk clks clkin 50
 xclk clk clkin dvdd 0 sg13g2_buf_1
 
 xbias pd refn vbn vbcn vbcp vbp vcmi bias_ok avdd dvdd 0 bias
-xph clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq sh shb shob dvdd 0 phasegen
+xph clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq dvdd 0 phasegen
 
 * controller with every decision low, outputs 2 ns after the clock edge as in the whole-circuit decks
 xctl clkg pd bias_ok 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 valid dvdd 0 controller_tb

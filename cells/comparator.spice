@@ -17,7 +17,7 @@ xcsbp sbp vss cap_cmim w=3.5u l=3.5u                                            
 xcsbn sbn vss cap_cmim w=3.5u l=3.5u                                                   $ as xcsap
 .ends comparator_sampler
 
-.subckt comparator inp inn thp thn ta tab tb tbb ca cab cb cbb clock sh shb shob pd vbn outp outn avdd dvdd vss
+.subckt comparator inp inn thp thn ta tab tb tbb ca cab cb cbb lat pd vbn outp outn avdd dvdd vss
 
 * samples of both channels
 xsample inp inn ta tab tb tbb sap san sbp sbn avdd vss comparator_sampler
@@ -35,16 +35,28 @@ xcbnn sbn cb gn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 xcbnp sbn cbb gn avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xcapp
 
 * gate equalizer
-* The preamplifier gates are shorted from a fixed time after the strobe, longer than the slowest
-* decision, until the connect phase ends, so the next channel's sample starts from zero difference.
+* Once the latch has decided, the preamplifier gates are shorted until the connect phase ends, so the
+* next channel's sample starts from zero difference and carries no memory of this one. The next connect
+* phase can begin before the last decision has reset, so the short is armed only after ca or cb has
+* risen and the latch has been seen in reset with both nodes high.
 xeqn gp sh gn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ 20 ns to act, kept small for the gate node
 xeqp gp shb gn avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ as xeqn
+* the second nand only balances the load on xp and xn
+xdecided decided xp xn dvdd vss sg13g2_nand2_1
+xbalance balance xn xp dvdd vss sg13g2_nand2_1
+xidle idle ca cb dvdd vss sg13g2_nor2_1
+xcleared cleared clock decided dvdd vss sg13g2_nor2_1
+xarmed armed idle disarmed dvdd vss sg13g2_nor2_1
+xdisarmed disarmed cleared armed dvdd vss sg13g2_nor2_1
+xsh sh decided armed dvdd vss sg13g2_and2_1
+xshb shb sh dvdd vss sg13g2_inv_1
 
 * preamplifier output equalizer
-* The outputs are also shorted from then until the next connect phase begins. Both the held
+* The outputs are also shorted from the decision until the next connect phase begins. Both the held
 * sample and the threshold then build up from zero with the same time constant, so the threshold
 * seen by a strobe that comes before the preamplifier has settled is still right.
 xeop pop shob pon avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ outputs sit near 1 V, where the pmos conducts well
+xshob shob idle sh dvdd vss sg13g2_nor2_1
 
 * power-down clamps
 xpdp gp pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ holds the gates only
@@ -68,6 +80,10 @@ xhead top pd avdd avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.92p ad=0.76p ps=6.3u 
 xrp top pop vss rppd w=0.5u l=29u b=0                                                   $ 15 kohm, 0.3 V drop at balance
 xrn top pon vss rppd w=0.5u l=29u b=0                                                   $ as xrp
 
+* latch clock
+xlatb latb lat dvdd vss sg13g2_inv_1
+xclock clock latb pd dvdd vss sg13g2_nor2_2
+
 * strongarm latch
 xltail ltail clock vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u $ slow enough that the input pair, not the cross pair, sets the first imbalance
 xl1 dp pop ltail vss sg13_lv_nmos w=3u l=0.15u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ latch offset divided by the preamp gain
@@ -86,11 +102,7 @@ xrdn dn clock dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xeqd dp clock dn dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xeqx
 
 * outputs
-* Each inverter is three times sg13g2_inv_1, the gate load on xp and xn that sets the latch's
-* integration time, and with it how far the held sample has reached the preamplifier outputs.
-xoutpn outp xp vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 as=0.75p ad=0.75p ps=6.48u pd=6.48u
-xoutpp outp xp dvdd dvdd sg13_lv_pmos w=3.36u l=0.13u ng=3 as=1.14p ad=1.14p ps=8.76u pd=8.76u
-xoutnn outn xn vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 as=0.75p ad=0.75p ps=6.48u pd=6.48u
-xoutnp outn xn dvdd dvdd sg13_lv_pmos w=3.36u l=0.13u ng=3 as=1.14p ad=1.14p ps=8.76u pd=8.76u
+xoutp outp xp dvdd vss sg13g2_inv_1
+xoutn outn xn dvdd vss sg13g2_inv_1
 
 .ends comparator

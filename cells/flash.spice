@@ -1,19 +1,10 @@
-.subckt flash vinp vinn f0i f1i f2i f0q f1q f2q p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 sh shb shob pd vbn vcm t50 t70 avdd dvdd vss
+.subckt flash vinp vinn f0i f1i f2i f0q f1q f2q p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pd vbn vcm t50 t70 avdd dvdd vss
 
 * comparators at -vref/2, 0 and +vref/2; i tracked in p2, decided in p1
 xlat lat l1 l2 dvdd vss sg13g2_or2_2
-* latch clock, an inverter and a nor with pd, each sized for the three comparators
-* The nor is 0.74 of sg13g2_nor2_2 a comparator, so the clock edge is as fast as that gate's was
-* into one comparator and its own logic.
-xlatbn latb lat vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 as=0.75p ad=0.75p ps=6.48u pd=6.48u
-xlatbp latb lat dvdd dvdd sg13_lv_pmos w=3.36u l=0.13u ng=3 as=1.14p ad=1.14p ps=8.76u pd=8.76u
-xclockna clock latb vss vss sg13_lv_nmos w=3.3u l=0.13u ng=6 as=1.11p ad=0.63p ps=10.68u pd=5.58u
-xclocknb clock pd vss vss sg13_lv_nmos w=3.3u l=0.13u ng=6 as=1.11p ad=0.63p ps=10.68u pd=5.58u
-xclockpa clockmid latb dvdd dvdd sg13_lv_pmos w=4.98u l=0.13u ng=6 as=1.68p ad=0.96p ps=14.04u pd=7.26u
-xclockpb clock pd clockmid dvdd sg13_lv_pmos w=4.98u l=0.13u ng=6 as=1.68p ad=0.96p ps=14.04u pd=7.26u
-xc0 vinp vinn t50 t70 p2e p2eb p1e p1eb c1 c1b c2 c2b clock sh shb shob pd vbn o0 n0 avdd dvdd vss comparator
-xc1 vinp vinn vcm vcm p2e p2eb p1e p1eb c1 c1b c2 c2b clock sh shb shob pd vbn o1 n1 avdd dvdd vss comparator
-xc2 vinp vinn t70 t50 p2e p2eb p1e p1eb c1 c1b c2 c2b clock sh shb shob pd vbn o2 n2 avdd dvdd vss comparator
+xc0 vinp vinn t50 t70 p2e p2eb p1e p1eb c1 c1b c2 c2b lat pd vbn o0 n0 avdd dvdd vss comparator
+xc1 vinp vinn vcm vcm p2e p2eb p1e p1eb c1 c1b c2 c2b lat pd vbn o1 n1 avdd dvdd vss comparator
+xc2 vinp vinn t70 t50 p2e p2eb p1e p1eb c1 c1b c2 c2b lat pd vbn o2 n2 avdd dvdd vss comparator
 
 * held decisions, one latch a channel and comparator
 xli0 f0i n0 p1e p1eb dvdd vss hold

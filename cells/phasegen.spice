@@ -11,27 +11,7 @@ xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng} ad={0.19u*wp} as={0.21u*wp
 xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng={ng} ad={0.19u*wp} as={0.19u*wp} pd={wp+0.38u*ng} ps={wp+0.38u*ng}
 .ends drvnor2
 
-* static flop of the release synchroniser, reset low by pdb
-* ck and ckb are clkr and clkn, and ckd is clkr inverted once more, so the slave opens only after the
-* master has closed on the rising edge. In power-down ck is high and the slave passes the reset.
-.subckt syncflop q d ck ckb ckd pdb vdd vss
-xmn d ckb m vss sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xmp d ck m vdd sg13_lv_pmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xan1 mb m mid vss sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xan2 mid pdb vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xap1 mb m vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xap2 mb pdb vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xmkn m mb vss vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u            $ keeper, weak against the pass gate
-xmkp m mb vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u            $ as xmkn
-xsn mb ck s vss sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xsp mb ckd s vdd sg13_lv_pmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
-xqn q s vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xqp q s vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
-xskn s q vss vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u            $ as xmkn
-xskp s q vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u            $ as xmkn
-.ends syncflop
-
-.subckt phasegen clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq sh shb shob dvdd vss
+.subckt phasegen clk pd bias_ok p1 p1b p2 p2b p1e p1eb p2e p2eb c1 c1b c2 c2b l1 l2 pre preb clkg eq dvdd vss
 
 * clock stop
 * clk reaches only pin A (the pmos next to dvdd), so no node fed from dvdd moves while pd is high
@@ -43,14 +23,12 @@ xsleep sleep pd dvdd vss sg13g2_buf_2 ; static, gates the stack headers of the b
 * release synchroniser
 * the phases start once bias_ok has risen, and the first flop then holds itself until pd,
 * so that a dip of bias_ok never stops the phases and presets the cmfb again
-xclkd clkd clkr dvdd vss sg13g2_inv_1
 xhold hold bias_ok sync1 dvdd vss sg13g2_or2_1
-xsync1 sync1 hold clkr clkn clkd pdb dvdd vss syncflop
-xsync2 run sync1 clkr clkn clkd pdb dvdd vss syncflop
-xsync3 runlate run clkr clkn clkd pdb dvdd vss syncflop
-xsync4 settle1 runlate clkr clkn clkd pdb dvdd vss syncflop
-xsync5 settled settle1 clkr clkn clkd pdb dvdd vss syncflop
-xstopn stop run dvdd vss sg13g2_inv_1
+xsync1 sync1 sync1n clkr hold pdb dvdd vss sg13g2_dfrbp_1
+xsync2 run stop clkr sync1 pdb dvdd vss sg13g2_dfrbp_1
+xsync3 runlate runlaten clkr run pdb dvdd vss sg13g2_dfrbp_1
+xsync4 settle1 settle1n clkr runlate pdb dvdd vss sg13g2_dfrbp_1
+xsync5 settled settledn clkr settle1 pdb dvdd vss sg13g2_dfrbp_1
 xgate gclk clkn run dvdd vss sg13g2_lgcp_1
 xgclkn gclkn gclk dvdd vss sg13g2_inv_1
 
@@ -79,7 +57,7 @@ xp1b p1b late1p dvdd vss drvinv wn=14.8u wp=22.4u ng=20 ; 0.55 pF in 0.3 ns at s
 
 * decision and strobe 1
 xc1n c1n core1 late1 dvdd vss sg13g2_nor2_2
-xc1 c1 sleep c1n dvdd vss drvnor2 wn=5.4u wp=8.2u ng=8 ; 0.12 pF in 0.35 ns at slow_cold, keeps the strobe's lag
+xc1 c1 sleep c1n dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.35 ns at slow_cold
 xc1b c1b c1n dvdd vss sg13g2_buf_4
 xl1n l1n c1n dvdd vss sg13g2_buf_1 ; strobe delay
 xl1 l1 sleep l1n dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.35 ns at slow_cold
@@ -102,7 +80,7 @@ xp2b p2b late2p dvdd vss drvinv wn=14.8u wp=22.4u ng=20 ; 0.55 pF in 0.3 ns at s
 
 * decision and strobe 2
 xc2n c2n core2 late2 dvdd vss sg13g2_nor2_2
-xc2 c2 sleep c2n dvdd vss drvnor2 wn=5.4u wp=8.2u ng=8 ; as xc1
+xc2 c2 sleep c2n dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.35 ns at slow_cold
 xc2b c2b c2n dvdd vss sg13g2_buf_4
 xl2n l2n c2n dvdd vss sg13g2_buf_1 ; strobe delay
 xl2 l2 sleep l2n dvdd vss drvnor2 wn=5.92u wp=8.96u ng=8 ; 0.12 pF in 0.35 ns at slow_cold
@@ -120,19 +98,4 @@ xclkg clkg sleep stop gclk dvdd vss sg13g2_nor3_2
 * the next core phase rises, four stages ahead of the late phase that closes the summing-node switches
 xeqe eqe p1e p2e sleep dvdd vss sg13g2_or3_1
 xeq eq core1 core2 eqe dvdd vss sg13g2_nor3_2
-
-* comparator equalizers
-* sh rises once the rc delay after each strobe has passed the slowest decision (1.8 ns at slow_cold)
-* and falls with its connect phase, and shob also holds the preamplifier outputs through the gap.
-* The rc does not track the corners, so at typical and fast_hot the short starts well after the decision.
-xrd1 l1 ld1 vss rppd w=0.5u l=40u b=0                                                   $ 21 kohm
-xcd1 ld1 vss cap_cmim w=8.5u l=8.5u                                                     $ 110 fF
-xrd2 l2 ld2 vss rppd w=0.5u l=40u b=0                                                   $ as xrd1
-xcd2 ld2 vss cap_cmim w=8.5u l=8.5u                                                     $ as xcd1
-xshn shn c1 ld1 c2 ld2 dvdd vss sg13g2_a22oi_1
-xsh sh shn dvdd vss drvinv wn=1.48u wp=2.24u ng=2 ; small, so the short outlasts its connect phase as the per-comparator gates did
-xshb shb sh dvdd vss drvinv wn=2.96u wp=4.48u ng=4 ; nine comparators and the wire
-* shob's release follows ca or cb as closely as the per-comparator gates did, 0.16 ns at typical
-xidle idle c1 c2 dvdd vss drvnor2 wn=2.96u wp=4.48u ng=4
-xshob shob idle sh dvdd vss drvnor2 wn=8.88u wp=13.44u ng=12
 .ends

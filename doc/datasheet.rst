@@ -104,9 +104,11 @@ logic_hold_slack, hold_slack_ns        at least 0      0.110                    
 logic_route_violations                 0               0                                                flow        sim flow
 =====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
 
-The controller's leakage, from the kit's fast standard-cell Liberty (1.32 V, -40 C) over the routed
-netlist, is 105.24 nW (sim flow); it is not part of sleep_current, which counts the analog blocks and
-the phase gates only.
+The controller's leakage is not part of sleep_current, which counts the analog blocks and the phase
+gates only. Over the routed netlist it is 105.24 nW from the kit's fast standard-cell Liberty, whose
+corner is 1.32 V and -40 C, and 2.6 uW (2617.6 nW) at ff, 1.32 V and 85 C from the kit's standard-cell
+SPICE, with pd high, bias_ok and every decision low and the clock stopped low after four edges
+(benches/controller_leakage.sp, run by sim flow on the netlist of the same run).
 
 The model's figures at each corner without mismatch (make model-guesses): stage-1 residue gain 1.977
 (I) and 1.978 (Q) at typical, 1.986 at slow_cold, 1.966 at fast_hot; stage thresholds ±99.5, ±96.1

@@ -85,11 +85,11 @@ The main job, the convert bench at the typical corner, draws the stage-1 core an
 
     make convert
 
-The error model (model/pipeline.py) takes its parameters from three block decks at the corner and mismatch draw of each run: benches/model.sp (each stage's network at dc and 10 kHz with its OTA held by a slow servo, the OTA's static curve, and .noise), benches/model_comparators.sp (the thresholds of the stage comparators and the flash from a dc sweep) and benches/model_sharing.sp (the charge sharing that scales a comparator's held sample). The plan asks for one deck; three stand here because the shared version did not converge (doc/design_notes.rst, model decks that did not converge). The model bench, benches/error_model.py, prints the SNDR of both channels for the same -1 dBFS sine as the convert bench, and sndr_met and sndr_stretch_met for the 200-draw rows:
+The error model (model/pipeline.py) takes its parameters from two block decks at the corner and mismatch draw of each run: benches/model.sp (each stage's network at dc and 10 kHz with its OTA held by a slow servo, the OTA's static curve, and .noise) and benches/model_comparators.sp (each comparator's threshold at its gates from a servo on its preamplifier, with the latch input pair's threshold difference as the servo's target, and each channel's own charge sharing onto the gates). The plan asks for one deck; two stand here because the shared version did not converge (doc/design_notes.rst, model decks that did not converge). The model bench, benches/error_model.py, prints the SNDR of both channels for the same -1 dBFS sine as the convert bench, and sndr_met and sndr_stretch_met for the 200-draw rows:
 
     signoff sim signoff/llapipe.toml model --corner typical --samples 0
 
-`make model-guesses` renews the starting points of the first two decks at each corner (benches/model_guess_CORNER.spice and benches/model_comparators_guess_CORNER.spice, generated files), and `make plots` renews the datasheet's plots.
+In the convert bench the model converts each channel at the instants that the transistor run sampled it (the falling edges of p1e and p2e), without noise, and sndr_gap_db is the larger of the two channels' gaps. `make model-guesses` renews the decks' starting points at each corner (benches/guesses/NAME_CORNER.spice, generated files), `make offset_agreement` compares the model's zero-tap threshold sigma with the comparator transient's over the same number of seeds, and `make plots` renews the datasheet's plots.
 
 The tests, the pytest suite and then the sign-off of the stage-1 core (signoff/stage1_core.toml) and of the whole macro (signoff/llapipe.toml):
 
@@ -106,11 +106,11 @@ Runs outside CI use signoff/sweeps.toml, which holds the three corners and the c
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above them (stage1_core, stage1, stage2, stage3, flash, llapipe) |
-| benches/ | ngspice decks, their Python post scripts, the convert command, the controller's bridges for every deck that runs it (controller.spice) and its cosim wrapper (controller_cosim.sv), block decks run by hand (phases.sp, subdac.sp), and comparator.sp, which `make comparator` runs at three corners |
+| benches/ | ngspice decks, their Python post scripts and commands, the controller's bridges and cosim model for every deck that runs it (controller.spice) and its cosim wrapper (controller_cosim.sv), the model decks' starting points (guesses/), block decks run by hand (phases.sp, subdac.sp), and comparator.sp, which `make comparator` runs at three corners |
 | rtl/ | the controller |
 | layout/ | the klayout.db script that draws the stage-1 core, and the one that renders its picture |
 | model/ | the error model (pipeline.py), the reader of its block decks' records (blocks.py), the controller's vectors (vectors.py), and measurement code (coherent-FFT SNDR, channel skew, wake-up time, channel gain) |
 | signoff/ | the sign-off configurations (the macro, the drawn stage-1 core, and the sweeps outside CI), the locked limits and the pending list |
-| tests/ | pytest suite, with its decks in tests/cases |
+| tests/ | pytest suite with its decks and records in tests/cases, the controller's SystemVerilog testbenches, and the planted faults |
 | doc/ | datasheet, design review, design notes, controller and flow notes, the plots and their generator (plots.py) |
 | flow/ | the controller's OpenROAD-flow-scripts configuration, SDC and run script, described in doc/flow.rst |
