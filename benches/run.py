@@ -36,7 +36,7 @@ STEP_SCALES = (1.0, 0.93, 0.87)
 def simulate(deck_name, env, controller=True, folder=None, control=None, check=True):
     """Run a deck; control, when given, stands in for its .control block.
 
-    A run that stops with "timestep too small" is run again with the maximum step of its tran line
+    A run that stops with "timestep too small" is run again with the maximum step of every tran line
     scaled down, twice at most, and run/attempts.txt records the runs. The stop comes from the XSPICE
     bridges of the controller and moves with any change of the time points (doc/design_notes.rst).
     """
@@ -62,7 +62,7 @@ def simulate(deck_name, env, controller=True, folder=None, control=None, check=T
     attempts = []
     for scale in STEP_SCALES:
         (run / "run.sp").write_text(re.sub(r"^(tran \S+ \S+ \S+ )(\S+)n", lambda m: f"{m.group(1)}{float(m.group(2)) * scale:.4g}n",
-                                           deck, count=1, flags=re.M))
+                                           deck, flags=re.M))
         with open(log, "w") as out:
             status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=out, stderr=subprocess.STDOUT).returncode
         text = log.read_text(errors="replace")

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 import residue
+import run
 from model import measure
 
 TSTART, TSTEP = 600e-9, 160e-9
@@ -25,6 +26,8 @@ def top_plate_mv(wave, vddd):
 
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
+    folder = run.simulate("settling.sp", run.environment(), controller=False)
+    print(f"runs = {len((folder / 'attempts.txt').read_text().splitlines())}")
     fast_wave = residue.load("settling_fast.dat", residue.COLUMNS + ["vcmi", "tsp", "tsn"])
     fast = residue.residues(fast_wave, vddd)
     slow = residue.residues(residue.load("settling_slow.dat"), vddd)
@@ -49,6 +52,7 @@ def main():
         print(f"settle_{name}_mv = {value:.4f}")
     for (ch, c), value in sorted(settled.items()):
         print(f"settled_{ch}{c}_v = {value:.5f}")
+    print(f"cpu_s = {run.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

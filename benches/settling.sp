@@ -1,12 +1,10 @@
 llapipe settling: stage-1 residue at the end of its phase against its settled value
 
-.include cells/stage1_core.spice
-.include cells/stage1.spice
-.include cells/stage2.spice
-.include benches/stage1_bench.spice
+.include $ROOT/cells/stage1.spice
+.include $ROOT/cells/stage2.spice
+.include $ROOT/benches/stage1_bench.spice
 
-* reltol 3e-4 keeps residues within 0.06 mV of 1e-4 (gain_match)
-.option klu reltol=3e-4
+.option klu
 .param tper=40n trel=20n tstep=160n tstart=600n
 .param vx=0.39 vo=0.6
 

@@ -42,7 +42,7 @@ valid                           rises about 3 ns after the 11th rising clk edge 
                                 rises: the gated clock starts on the 2nd, the reset synchroniser
                                 releases on the 3rd, and the wake count of 8 ends on the 11th
                                 (counted in the wakeup deck by hand at slow_cold, with bias_ok
-                                saved); 0.703, 0.983 and 0.623 us after pd falls in sim wakeup at
+                                saved); 0.743, 1.023 and 0.623 us after pd falls in sim wakeup at
                                 typical, slow_cold and fast_hot, from the sleep state
 over-range                      an input of up to 1.5 times full scale on one channel moves the
                                 other channel's stage-1 residue by at most 10.8 mV input-referred
@@ -66,27 +66,28 @@ measured there, on the same circuit. Rows that are not met stand on signoff/pend
 =====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
 Row, figure                            Limit           typical          slow_cold       fast_hot        Kind        Run
 =====================================  ==============  ===============  ==============  ==============  ==========  =====================================================
-function_typical, sndr_db              at least 28     30.54 (Q),                                       extracted   sign-off run of b946378, sim convert typical, 128
+function_typical, sndr_db              at least 28     30.50 (Q),                                       extracted   clean-clone run of 3fd3a6e, sim convert typical, 128
                                                        30.88 (I)                                                    words, coherent FFT
-active_power, power_mw                 at most 2.0     1.256                                            extracted   as function_typical (avdd 0.932, dvdd 0.324, refs
-                                                                                                                    0.005)
-model_agreement, sndr_gap_db           at most 1.5     0.007                                            model,      as function_typical: model 30.533 against 30.539
-                                                                                                        extracted
-sndr_yield, sndr_met mean              at least 0.95   1.00, lowest     1.00, lowest    1.00, lowest    model       sign-off run of dd2cf16, sim model CORNER --samples
-                                                       29.68 dB         29.44 dB        28.69 dB                    200
-sndr_yield_stretch, mean (stretch)     at least 0.95   0.950            0.955           0.665           model       as sndr_yield
-model_typical, sndr_db (project row)   at least 28     30.533                                           model       sign-off run of b946378, no mismatch
-wakeup, wake_us                        at most 2.0     0.7025           0.9827          0.6225          extracted   sign-off run of b946378, sim wakeup CORNER from the
+active_power, power_mw                 at most 2.0     1.246                                            extracted   as function_typical (avdd 0.930, dvdd 0.317, refs
+                                                                                                                    0.012)
+model_agreement, sndr_gap_db           at most 1.5     0.317                                            model,      as function_typical, each channel at its own
+                                                                                                        extracted   sampling instants: model 30.560 (I), 30.640 (Q)
+sndr_yield, sndr_met mean              at least 0.95   1.00, lowest     1.00, lowest    1.00, lowest    model       clean-clone run of 3fd3a6e, sim model CORNER --samples
+                                                       28.57 dB         28.60 dB        28.40 dB                    200
+sndr_yield_stretch, mean (stretch)     at least 0.95   0.865            0.830           0.665           model       as sndr_yield
+model_typical, sndr_db (project row)   at least 28     30.608                                           model       clean-clone run of 3fd3a6e, no mismatch
+wakeup, wake_us                        at most 2.0     0.7425           1.0227          0.6225          extracted   clean-clone run of 3fd3a6e, sim wakeup CORNER from the
                                                                                                                     sleep state
-wakeup_stretch, wake_us (stretch)      at most 1.0     0.7025           0.9827          0.6225          extracted   as wakeup
-function_corners, code_errors          0               0 of 35 words    0 of 28 words   0 of 37 words   extracted   as wakeup
-stage1_settling, settle_error_mv       at most 6.25    0.358            0.882           1.529           extracted   sign-off run of b946378, sim settling CORNER
-stage1_overrange, overrange_error_mv   at most 12.5    9.02             9.14            10.82           extracted   as stage1_settling
+wakeup_stretch, wake_us (stretch)      at most 1.0     0.7425           1.0227          0.6225          extracted   as wakeup; missed at slow_cold
+function_corners, code_errors          0               0 of 24 words    0 of 17 words   0 of 27 words   extracted   as wakeup
+stage1_settling, settle_error_mv       at most 6.25    0.164            0.641           0.714           extracted   slow_cold from the clean-clone run of 3fd3a6e; typical
+                                                                                                                    and fast_hot by sim settling CORNER after it
+stage1_overrange, overrange_error_mv   at most 12.5    9.02             7.93            11.27           extracted   as stage1_settling
 (project row)
-ota_stability, pm_deg                  at least 60     83.0             76.6            82.8            schematic   sign-off run of b946378, sim stability CORNER
+ota_stability, pm_deg                  at least 60     83.0             76.6            82.8            schematic   clean-clone run of 3fd3a6e, sim stability CORNER
 cmfb_stability, cm_pm_deg              at least 45     71.1             78.9            77.6            schematic   as ota_stability
-bias_startup, start_us                 at most 1.0     0.217            0.347           0.159           schematic   sign-off run of b946378, sim startup CORNER
-sleep_current, idd_ua                  at most 3.0     0.078            0.004           2.57            extracted   sign-off run of b946378, sim sleep CORNER
+bias_startup, start_us                 at most 1.0     0.217            0.347           0.159           schematic   clean-clone run of 3fd3a6e, sim startup CORNER
+sleep_current, idd_ua                  at most 3.0     0.076            0.0038          2.34            extracted   clean-clone run of 3fd3a6e, sim sleep CORNER
 detector_fall_high, fall_max_v         at most 1.055                    1.014           1.015           schematic   sim detector CORNER --samples 30, highest of the
 (project row)                                                                                                       draws
 detector_fall_low, fall_min_v          at least 0.95                    0.988           0.987           schematic   as detector_fall_high, lowest
@@ -95,8 +96,8 @@ detector_rise_high, rise_max_v         at most 1.08                     1.039   
 (project row)
 detector_hysteresis, hysteresis_mv     at least 15                      23.1            18.5            schematic   as detector_fall_high, smallest
 (project row)
-channel_gain_match, gain_mismatch_pct  at most 1.0     0.362 worst of                                   extracted   sign-off run of dd2cf16, sim gain_match typical
-                                                       30 draws                                                     --samples 30
+channel_gain_match, gain_mismatch_pct  at most 1.0     0.149 worst of                                   extracted   clean-clone run of 3fd3a6e, sim gain_match typical
+                                                       29 draws                                                     --samples 30; draw 28 stopped (README)
 controller_bench, failures             0               0                                                logic       sim controller typical, 640 vectors from the model
 controller_reset, unknown_outputs      0               0                                                logic       sim controller typical, 996 output reads
 logic_setup_slack, setup_slack_ns      at least 0      14.683                                           flow        sim flow (slow and fast Liberty, 5% derate)

@@ -126,17 +126,17 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - gain_match drove Q with the mirror of I's levels, so any part of I's residue that follows Q's signal read as I's gain: 0.288% without mismatch on the extracted core, against the model's 0.05%.
      - the row mixed gain with an unmeasured coupling of about 0.3%
      - Both level patterns in one run, Q mirrored and Q equal to I: the gain is half the sum, and coupling_pct, half the difference, is printed beside it. The stage-1 layout has a vss shield between the channels' plate tracks, and the channel nearest the capacitor row alternates between rows (doc/design_notes.rst, gain apart from coupling).
-     - gain_match over 30 draws on the extracted core in CI: GAINFIG. Without mismatch 0.017% and coupling_pct 0.120% (sim gain_match typical --samples 0 on 7bd034d's circuit).
+     - gain_match over 30 draws on the extracted core: 0.149% worst of the 29 draws that printed in the clean-clone run of 3fd3a6e, coupling_pct 0.039 to 0.163%. Draw 28 stopped on the bench's common-mode check and, with two more clocks before the first level, GM28. Without mismatch 0.017% and coupling_pct 0.120% (sim gain_match typical --samples 0 on 7bd034d's circuit).
    * - 24
      - The model converted the sine at ideal instants with noise, the transistor run sampled at the p1e and p2e edges without noise, and the row compared each run's worse channel. The sampling phase alone moves an ideal quantizer's SNDR by half a dB.
      - the agreement row could not see what it claims
      - convert saves p1e and p2e, the model converts each channel at that channel's measured instants without noise, and sndr_gap_db is the larger of the two channels' gaps (doc/design_notes.rst, model agreement on the sampling instants).
-     - tests/test_model.py: ideal parameters at the instants of a convert run reproduce an ideal quantizer's codes exactly. convert at typical in CI: GAPFIG.
+     - tests/test_model.py: ideal parameters at the instants of a convert run reproduce an ideal quantizer's codes exactly. convert at typical in the clean-clone run of 3fd3a6e: 0.317 dB, from I (model 30.560 dB against 30.877 dB; Q 30.640 against 30.495), with 14 and 16 codes one LSB apart and none further.
    * - 25
      - The model's thresholds came from the preamplifier's zero crossing with the latch in reset, one sharing ratio served both channels, and the stage deck held the output common mode with an ideal servo.
      - sndr_yield and its stretch were optimistic
      - The latch input pair's threshold difference is the target of a servo on each preamplifier, so the preamplifier refers it to the gates. Each channel has its own sharing ratio from the same comparators. The common-mode servo stays, because moving its target by ±25 mV moved no SNDR (doc/design_notes.rst, comparator thresholds in the model).
-     - make offset_agreement, the model's zero-tap sigma over ten draws against the comparator transient's over ten seeds: AGREEFIG.
+     - make offset_agreement, the model's zero-tap sigma over ten draws against the comparator transient's over ten seeds: 22.6 mV (standard error 5.3 mV) against 24.9 mV (4.2 mV), 0.35 of their combined error apart.
    * - 26
      - wakeup at fast_hot stopped with timestep too small at a clock edge. The controller's input bridges had no unknown band, and with a band the clock's 0, x, 1 steps clocked the controller twice an edge.
      - blocks wakeup and function_corners at fast_hot
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - A clean-clone .ci/run took 427 CPU-minutes, so a machine of 2 cores could not land a change.
      - blocks every landing on a smaller machine
      - The model decks run once a draw from their corner's starting point and the sharing deck is gone, settling runs at reltol 3e-4, wakeup ends 1.7 us after the release, gain_match runs both patterns in one start with stage 2 as its sampling load, and the held decisions are static six-device latches (1849 MOS instances). Not enough: the model takes about 9 s a draw and gain_match about 4.6 minutes, against 4 s and 1.5 minutes, and a cut to 1419 instances that timed the comparator equalizers from the phase generator doubled the comparator offset and was not kept (doc/design_notes.rst, comparator equalizer logic and the instance count).
-     - CPUFIG, in the README's CPU table. The row ci_cpu_minutes stays on signoff/pending.
+     - The clean-clone run of 3fd3a6e took 331.3 CPU-minutes and 3144 s, against 406 for dd2cf16, each bench's share in the README's CPU table. It ended SIGNOFF FAIL on the settling runs at typical and fast_hot and one gain_match draw, changed since. The row ci_cpu_minutes stays on signoff/pending.
    * - 28
      - The CMFB preset held the OTA outputs at vcm while the bias started with the phases stopped, so the OTAs pulled vcm to 1.04 V, and the common mode at valid was 55 to 70 mV above vcm at slow_cold.
      - degrades wake-up margin

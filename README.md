@@ -29,51 +29,53 @@ Kind says what was simulated: extracted is the whole circuit from schematics wit
 
 | Row | Limit | typical | slow_cold | fast_hot | Kind | Run |
 |---|---|---|---|---|---|---|
-| function_typical, sndr_db | at least 28 | 30.54 (Q), 30.88 (I) | | | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim convert typical), 128 words, coherent FFT |
-| active_power, power_mw | at most 2.0 | 1.256 | | | extracted | as function_typical (avdd 0.932, dvdd 0.324, references 0.005) |
-| model_agreement, sndr_gap_db | at most 1.5 | 0.007 | | | model, extracted | as function_typical: model 30.533 against 30.539 |
-| sndr_yield, sndr_met mean | at least 0.95 | 1.00 (lowest 29.68 dB) | 1.00 (lowest 29.44 dB) | 1.00 (lowest 28.69 dB) | model | sign-off run of dd2cf16 in .ci/run on a clean clone (sim model CORNER --samples 200) |
-| sndr_yield_stretch, mean (stretch) | at least 0.95 | 0.950 | 0.955 | 0.665 | model | as sndr_yield |
-| model_typical, sndr_db (project row) | at least 28 | 30.533 | | | model | sign-off run of b946378 in .ci/run on a clean clone (sim model typical, no mismatch) |
-| wakeup, wake_us | at most 2.0 | 0.7025 | 0.9827 | 0.6225 | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim wakeup CORNER) |
-| wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.7025 | 0.9827 | 0.6225 | extracted | as wakeup |
-| function_corners, code_errors | 0 | 0 of 35 words | 0 of 28 words | 0 of 37 words | extracted | as wakeup, each channel read from the word registered with valid's edge |
-| stage1_settling, settle_error_mv | at most 6.25 | 0.358 | 0.882 | 1.529 | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim settling CORNER) |
-| stage1_overrange, overrange_error_mv (project row) | at most 12.5 | 9.02 | 9.14 | 10.82 | extracted | as stage1_settling |
-| ota_stability, pm_deg | at least 60 | 83.0 | 76.6 | 82.8 | schematic | sign-off run of b946378 in .ci/run on a clean clone (sim stability CORNER) |
+| function_typical, sndr_db | at least 28 | 30.50 (Q), 30.88 (I) | | | extracted | clean-clone run of 3fd3a6e in .ci/run (sim convert typical), 128 words, coherent FFT |
+| active_power, power_mw | at most 2.0 | 1.246 | | | extracted | as function_typical (avdd 0.930, dvdd 0.317, references 0.012) |
+| model_agreement, sndr_gap_db | at most 1.5 | 0.317 | | | model, extracted | as function_typical: each channel at its own sampling instants without noise, model 30.560 (I) and 30.640 (Q) |
+| sndr_yield, sndr_met mean | at least 0.95 | 1.00 (lowest 28.57 dB) | 1.00 (lowest 28.60 dB) | 1.00 (lowest 28.40 dB) | model | clean-clone run of 3fd3a6e (sim model CORNER --samples 200) |
+| sndr_yield_stretch, mean (stretch) | at least 0.95 | 0.865 | 0.830 | 0.665 | model | as sndr_yield |
+| model_typical, sndr_db (project row) | at least 28 | 30.608 | | | model | clean-clone run of 3fd3a6e (sim model typical, no mismatch) |
+| wakeup, wake_us | at most 2.0 | 0.7425 | 1.0227 | 0.6225 | extracted | clean-clone run of 3fd3a6e (sim wakeup CORNER) |
+| wakeup_stretch, wake_us | at most 1.0 (stretch) | 0.7425 | 1.0227, missed | 0.6225 | extracted | as wakeup |
+| function_corners, code_errors | 0 | 0 of 24 words | 0 of 17 words | 0 of 27 words | extracted | as wakeup |
+| stage1_settling, settle_error_mv | at most 6.25 | 0.164 | 0.641 | 0.714 | extracted | slow_cold from clean-clone run of 3fd3a6e; typical and fast_hot by sim settling CORNER on the settling command bench, after the clean-clone run of 3fd3a6e stopped there with timestep too small |
+| stage1_overrange, overrange_error_mv (project row) | at most 12.5 | 9.02 | 7.93 | 11.27 | extracted | as stage1_settling |
+| ota_stability, pm_deg | at least 60 | 83.0 | 76.6 | 82.8 | schematic | clean-clone run of 3fd3a6e (sim stability CORNER) |
 | cmfb_stability, cm_pm_deg | at least 45 | 71.1 | 78.9 | 77.6 | schematic | as ota_stability |
-| bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | schematic | sign-off run of b946378 in .ci/run on a clean clone (sim startup CORNER) |
-| sleep_current, idd_ua | at most 3.0 | 0.078 | 0.004 | 2.57 | extracted | sign-off run of b946378 in .ci/run on a clean clone (sim sleep CORNER) |
-| detector_fall_high, fall_max_v (project row) | at most 1.055 | | 1.014 | 1.015 | schematic | sim detector CORNER --samples 30, highest of the draws; the sign-off run of b946378 gave 1.0149 over both corners |
-| detector_fall_low, fall_min_v (project row) | at least 0.95 | | 0.988 | 0.987 | schematic | as detector_fall_high, lowest of the draws |
-| detector_rise_high, rise_max_v (project row) | at most 1.08 | | 1.039 | 1.035 | schematic | as detector_fall_high, highest of the draws |
-| detector_hysteresis, hysteresis_mv (project row) | at least 15 | | 23.1 | 18.5 | schematic | as detector_fall_high, smallest of the draws |
-| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.362 worst of 30 draws | | | extracted | sign-off run of dd2cf16 in .ci/run on a clean clone; one draw ran on its second ngspice run |
-| controller_bench, failures | 0 | 0 | | | logic | sim controller typical, 640 vectors from the model (doc/controller.rst) |
-| controller_reset, unknown_outputs | 0 | 0 | | | logic | sim controller typical, 996 output reads |
-| logic_setup_slack, setup_slack_ns | at least 0 | 14.683 | | | flow | sim flow, slow and fast Liberty, 5% derate (doc/flow.rst) |
-| logic_hold_slack, hold_slack_ns | at least 0 | 0.110 | | | flow | sim flow |
-| logic_route_violations | 0 | 0 | | | flow | sim flow |
+| bias_startup, start_us | at most 1.0 | 0.217 | 0.347 | 0.159 | schematic | clean-clone run of 3fd3a6e (sim startup CORNER) |
+| sleep_current, idd_ua | at most 3.0 | 0.076 | 0.0038 | 2.34 | extracted | clean-clone run of 3fd3a6e (sim sleep CORNER) |
+| detector_fall_high, fall_max_v (project row) | at most 1.055 | | | 1.0149 | schematic | clean-clone run of 3fd3a6e, highest of 60 draws at slow_cold and fast_hot |
+| detector_fall_low, fall_min_v (project row) | at least 0.95 | | | 0.9874 | schematic | as detector_fall_high, lowest |
+| detector_rise_high, rise_max_v (project row) | at most 1.08 | | 1.0394 | | schematic | as detector_fall_high, highest |
+| detector_hysteresis, hysteresis_mv (project row) | at least 15 | | | 18.5 | schematic | as detector_fall_high, smallest |
+| channel_gain_match, gain_mismatch_pct | at most 1.0 | 0.149 worst of 29 draws | | | extracted | clean-clone run of 3fd3a6e; draw 28 stopped on the bench's common-mode check and was run again by hand with two more clocks of settling: GM28 |
+| controller_bench, failures | 0 | 0 | | | logic | clean-clone run of 3fd3a6e (sim controller), 640 vectors from the model (doc/controller.rst) |
+| controller_reset, unknown_outputs | 0 | 0 | | | logic | as controller_bench |
+| logic_setup_slack, setup_slack_ns | at least 0 | 14.683 | | | flow | clean-clone run of 3fd3a6e (sim flow, slow and fast Liberty, 5% derate; doc/flow.rst) |
+| logic_hold_slack, hold_slack_ns | at least 0 | 0.110 | | | flow | as logic_setup_slack |
+| logic_route_violations | 0 | 0 | | | flow | as logic_setup_slack |
+
+The clean-clone run of 3fd3a6e (CI=true, empty HOME, 8 cores) ended in SIGNOFF FAIL. stage1_settling and stage1_overrange had no value at typical and fast_hot, where the settling deck, at reltol 3e-4, stopped with timestep too small, and channel_gain_match had none for draw 28, whose first Q read came 20.2 mV from vcm against the bench's 20 mV check. Both benches were changed after it (doc/design_notes.rst, settling runs that stopped; gain apart from coupling), and the rows above name the runs that stand for them. Every other row passed, and the three planted faults were caught. .ci/run was not run again on the last commit.
 
 doc/datasheet.rst holds the same table, the timing, the model's block figures and the plots. The controller's leakage from the fast standard-cell Liberty is 105.24 nW (sim flow), apart from sleep_current.
 
-The convert run printed the Q sampling skew (19.97 ns from the output tones' phases) and valid 0.603 us after pd fell. Its first ngspice run stopped with timestep too small at 227.19 ns and the second, with the maximum step scaled by 0.93, ran to its end (doc/design_notes.rst, wake-up transient at fast_hot). The wakeup runs start from the sleep state and printed the margin of the wake count over the first all-correct word (2 clocks at typical and fast_hot, 3 at slow_cold, so the count of 8 is the slowest corner's need plus two) and the OTA output common modes at valid (0.614, 0.610 and 0.601 V at typical, 0.607, 0.618 and 0.620 V at slow_cold, 0.617, 0.613 and 0.600 V at fast_hot), all from the sign-off run of b946378. The settling runs printed the largest distance of an I top plate from vcmi just before it is sampled. The startup runs printed bias_ok 0.183, 0.316 and 0.119 us after the release of pd. The supply detectors are judged by their own bench over 30 mismatch draws (doc/design_notes.rst, supply detector trip spread).
+The convert run printed the Q sampling skew (19.97 ns from the output tones' phases) and valid 0.603 us after pd fell, ran through on its first ngspice run, and 14 (I) and 16 (Q) of the model's codes differ from the transistors' by one LSB, none by more. The wakeup runs start from the sleep state and printed a margin of the wake count over the first all-correct word of 2, 4 and 2 clocks at typical, slow_cold and fast_hot, and the OTA output common modes at valid (0.609, 0.606 and 0.595 V at typical, 0.603, 0.615 and 0.609 V at slow_cold, 0.611, 0.603 and 0.591 V at fast_hot), from the same run. valid rose one clock later at typical and slow_cold than in the sign-off run of b946378, so bias_ok now meets a later clock edge there, and the slow_cold wake-up misses the 1 us stretch by 23 ns (signoff/pending). The supply detectors are judged by their own bench over 30 mismatch draws (doc/design_notes.rst, supply detector trip spread).
 
-The whole circuit has 2065 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparator's equalizer logic is what stands above it (doc/design_notes.rst).
+The whole circuit has 1849 MOS instances (`make instances`). The plan's CPU budget assumes at most 1500, and the comparators' equalizer logic is what stands above it. A cut to 1419 that timed the equalizers once in the phase generator doubled the comparator's offset under mismatch and was not kept (doc/design_notes.rst, comparator equalizer logic and the instance count).
 
-CPU time of one run of each bench, on a machine shared with other runs:
+CPU time of each bench in the clean-clone run of 3fd3a6e (8 cores, one thread a run), against the plan. The command benches print cpu_s, their own user and system time and their ngspice runs'; the deck benches print none, so theirs is the wall time from their run folders, read where no more runs than cores were going.
 
-| Bench | Plan | Measured | Run |
+| Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) |
 |---|---|---|---|
-| convert | 45 min | about 47 min | sim convert typical |
-| wakeup | 12 min | 12 to 16 min with xtrtol=7, and once more where ngspice stops with timestep too small (benches/run.py) | wakeup deck by hand at typical and slow_cold |
-| settling | 1 to 3 min | 12 to 15 min | settling deck by hand at each corner |
-| gain_match | 1 min | 4.1 min, and once more where ngspice stops with timestep too small (3 of 30 draws in the sign-off run of b946378) | gain_match deck by hand, one run without mismatch |
-| sleep | 1 to 3 min | 1.7 min | sim sleep typical |
-| stability, startup | 1 to 3 min | under 0.5 min each | sim stability typical, sim startup typical |
-| model | a few CPU-seconds a draw | about 12 s a draw: 2406 s of user time over 201 runs at fast_hot and 2342 s at typical, eight at a time; of one draw at typical, 3.4 s stage deck, 4 to 6 s comparator deck and 0.8 s sharing deck, the rest their first operating points and ngspice's start | sim model fast_hot and typical, --samples 200 |
+| convert | 1 | 45 | 45.1 (one ngspice run) |
+| wakeup | 3 | 36 | 35.8 (11.3 to 12.9 a run) |
+| gain_match | 30 | 30 | 118.0 over the 29 draws that printed, 4.1 a draw |
+| model | 600 and one without mismatch | 30 | 75.3, 7.5 s a draw |
+| settling | 3 | 3 to 9 | about 34 by wall time (10 at typical and fast_hot, which stopped in their second transient, and 14 at slow_cold) |
+| sleep, stability, startup, detector, flow, controller, faults, the stage-1 core's sign-off, pytest and lint | | 31 | about 23, the rest of the whole with the gain_match draw that stopped |
+| whole .ci/run | | 200 | 331.3 (user 19713.6 s and system 166.2 s, /usr/bin/time), 3144 s of wall time |
 
-A clean-clone .ci/run of dd2cf16 on 8 cores ended in SIGNOFF PASS after 3230 s of wall time and 406 CPU-minutes (user 24002 s and system 368 s, /usr/bin/time), so the budget of 200 CPU-minutes for a machine of 2 cores is not met (signoff/pending). The run of b946378 before it took 3364 s and 425 CPU-minutes and ended in SIGNOFF FAIL on three gain_match draws and one model draw (doc/design_notes.rst).
+So the budget of 200 CPU-minutes for a machine of 2 cores is not met (signoff/pending). The settling bench now runs at reltol 1e-4 through the runner (15.1 and 15.5 CPU-minutes at fast_hot and typical by sim settling, one run each), and gain_match has two more clocks (GMCPU), which add about 13 CPU-minutes to the next run. A clean-clone .ci/run of dd2cf16 took 406 CPU-minutes and of b946378 425.
 
 ## Tools
 
