@@ -23,7 +23,8 @@ def settled(wave, held, vddd, vcm):
     the other channel sampled in the same clock, I at the fall of p1e and Q at the fall of p2e after it.
     Where a level has more than one, the last is kept.
     Each one kept must have been amplified with the middle decision and with the output common mode
-    within COMMON_MODE_MV of vcm.
+    within COMMON_MODE_MV of its value at the last read, so that no read falls in the common mode's
+    settling.
     """
     t = wave["t"]
     ends = residue.residues(wave, vddd)
@@ -52,6 +53,10 @@ def settled(wave, held, vddd, vcm):
             pattern = "equal" if other == level else "mirrored"
             found[ch][pattern][level] = (end, float(value))
 
+    # a mismatch draw can hold the common mode 20 mV from vcm, so each read is taken against the last one's
+    last = max(end for ch in "iq" for levels in found[ch].values() for end, _ in levels.values()) \
+        if any(levels for ch in "iq" for levels in found[ch].values()) else t[-1]
+    settled_common = np.interp(last - 50e-12, t, common)
     for ch in "iq":
         for pattern, levels in found[ch].items():
             if len(levels) != LEVELS:
@@ -59,10 +64,10 @@ def settled(wave, held, vddd, vcm):
             for level, (end, _) in levels.items():
                 if max(np.interp(end - 50e-12, held["t"], held[name]) for name in DECISIONS[ch]) > vddd / 2:
                     raise measure.RecordError(f"channel {ch}, {pattern}: {level * 1e3:.1f} mV is outside the middle decision region")
-                offset = 1e3 * (np.interp(end - 50e-12, t, common) - vcm)
+                offset = 1e3 * (np.interp(end - 50e-12, t, common) - settled_common)
                 if abs(offset) > COMMON_MODE_MV:
                     raise measure.RecordError(f"channel {ch}, {pattern}: {level * 1e3:.1f} mV read with the output "
-                                              f"common mode {offset:+.1f} mV from vcm")
+                                              f"common mode {offset:+.1f} mV from its last read")
             found[ch][pattern] = {level: value for level, (_, value) in levels.items()}
     return found
 

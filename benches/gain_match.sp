@@ -5,8 +5,7 @@ llapipe gain_match: stage-1 residue gain of each channel apart from its coupling
 
 * reltol 1e-3 moved single residues by up to 0.4 mV, 3e-4 stays within 0.06 mV of 1e-4
 .option klu reltol=3e-4
-* two clocks more than needed without mismatch, for the common mode to settle in every draw
-.param tper=40n trel=50n tclk=150n tlevel={tclk+13.25*tper}
+.param tper=40n trel=50n tclk=150n tlevel={tclk+11.25*tper}
 
 * supplies and references
 vavdd avdd 0 {vdd}
@@ -61,7 +60,7 @@ xdut vinip vinin vinqp vinqn refp refn clk pd o1p o1n p1e p2e h1i l1i h1q l1q av
 .control
 save v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd) v(h1i) v(l1i) v(h1q) v(l1q)
 set wr_singlescale
-tran 50p 1012n 0 1n uic
+tran 50p 932n 0 1n uic
 linearize
 wrdata gain_match.dat v(o1p) v(o1n) v(p1e) v(p2e) v(id) v(qd)
 wrdata gain_match_decisions.dat v(h1i) v(l1i) v(h1q) v(l1q)

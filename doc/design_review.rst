@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - gain_match drove Q with the mirror of I's levels, so any part of I's residue that follows Q's signal read as I's gain: 0.288% without mismatch on the extracted core, against the model's 0.05%.
      - the row mixed gain with an unmeasured coupling of about 0.3%
      - Both level patterns in one run, Q mirrored and Q equal to I: the gain is half the sum, and coupling_pct, half the difference, is printed beside it. The stage-1 layout has a vss shield between the channels' plate tracks, and the channel nearest the capacitor row alternates between rows (doc/design_notes.rst, gain apart from coupling).
-     - gain_match over 30 draws on the extracted core: 0.149% worst of the 29 draws that printed in the clean-clone run of 3fd3a6e, coupling_pct 0.039 to 0.163%. Draw 28 stopped on the bench's common-mode check and, with two more clocks before the first level, GM28. Without mismatch 0.017% and coupling_pct 0.120% (sim gain_match typical --samples 0 on 7bd034d's circuit).
+     - gain_match over 30 draws on the extracted core: 0.149% worst of the 29 draws that printed in the clean-clone run of 3fd3a6e, coupling_pct 0.039 to 0.163%. Draw 28 stopped on the bench's common-mode check, which now takes each read against the last one, and its record then gave 0.055%. Without mismatch 0.017% and coupling_pct 0.120% (sim gain_match typical --samples 0 on 7bd034d's circuit).
    * - 24
      - The model converted the sine at ideal instants with noise, the transistor run sampled at the p1e and p2e edges without noise, and the row compared each run's worse channel. The sampling phase alone moves an ideal quantizer's SNDR by half a dB.
      - the agreement row could not see what it claims
