@@ -83,7 +83,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE and its Icarus
 
 ## Use
 
-The main job, the convert bench at the typical corner, draws the stage-1 core and builds the controller if they are missing, runs the whole circuit for 128 words and the error model, and prints SNDR of both channels and the worse one, the Q sampling skew, power (in all and from avdd, dvdd and the references), the time from pd's fall to valid, the model's SNDR and the gap to it. It takes about 47 CPU-minutes on one core (sim convert typical):
+The main job, the convert bench at the typical corner, draws the stage-1 core and builds the controller if they are missing, runs the whole circuit for 128 words and the error model, and prints SNDR of both channels and the worse one, the Q sampling skew, power (in all and from avdd, dvdd and the references), the time from pd's fall to valid, the model's SNDR of each channel at the instants that the run sampled, the larger gap, and its own CPU time. It took 45.1 CPU-minutes on one core in the clean-clone run of 3fd3a6e:
 
     make convert
 
