@@ -16,7 +16,7 @@ OTHER = {"i": "q", "q": "i"}
 COMMON_MODE_MV = 20
 
 
-def settled(wave, held, vddd, vcm):
+def settled(wave, held, vddd):
     """Residue of each channel at each level of each pattern: {"i": {"mirrored": {level: residue}, ...}, ...}.
 
     A residue belongs to the level that its channel sampled, and to the pattern set by the level that
@@ -74,10 +74,9 @@ def settled(wave, held, vddd, vcm):
 
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    vcm = float(os.environ["SIGNOFF_VCM"])
     run.simulate("gain_match.sp", run.environment(), controller=False)
     held = residue.load("gain_match_decisions.dat", ["h1i", "l1i", "h1q", "l1q"])
-    found = settled(residue.load("gain_match.dat"), held, vddd, vcm)
+    found = settled(residue.load("gain_match.dat"), held, vddd)
     slopes = {ch: tuple(measure.gain(list(found[ch][pattern]), list(found[ch][pattern].values())) for pattern in PATTERNS)
               for ch in "iq"}
     match = measure.channel_match(slopes)
