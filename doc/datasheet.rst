@@ -45,9 +45,13 @@ valid                           rises about 3 ns after the 11th rising clk edge 
                                 saved); 0.743, 1.023 and 0.623 us after pd falls in sim wakeup at
                                 typical, slow_cold and fast_hot, from the sleep state
 over-range                      an input of up to 1.5 times full scale on one channel moves the
-                                other channel's stage-1 residue by at most 10.8 mV input-referred
-                                (half an LSB is 12.5 mV) at every corner, because the stage-1
-                                summing nodes are shorted to each other between the phases
+                                other channel's stage-1 residue by at most 11.3 mV input-referred
+                                at typical, slow_cold and fast_hot (half an LSB is 12.5 mV), and
+                                by 19.2 mV with slow transistors and fast passives
+                                (signoff/pending), because the stage-1 summing nodes are shorted
+                                to each other between the phases; these figures are from the
+                                settling bench's over-range steps only, and the 19.2 mV from a run
+                                made before the CMFB preset was changed
 power-down                      pd high drops valid at once, stops the clock at its first gate and
                                 clamps the bias off
 ==============================  ===================================================================
