@@ -50,8 +50,8 @@ over-range                      an input of up to 1.5 times full scale on one ch
                                 by 19.2 mV with slow transistors and fast passives
                                 (signoff/pending), because the stage-1 summing nodes are shorted
                                 to each other between the phases; these figures are from the
-                                settling bench's over-range steps only, and the 19.2 mV from a run
-                                made before the CMFB preset was changed
+                                over-range steps of sim settling CORNER only, and the 19.2 mV from
+                                a run made before the CMFB preset was changed
 power-down                      pd high drops valid at once, stops the clock at its first gate and
                                 clamps the bias off
 ==============================  ===================================================================
