@@ -55,7 +55,7 @@ Kind says what was simulated: extracted is the whole circuit from schematics wit
 | logic_hold_slack, hold_slack_ns | at least 0 | 0.110 | | | flow | as logic_setup_slack |
 | logic_route_violations | 0 | 0 | | | flow | as logic_setup_slack |
 
-The clean-clone run of 3fd3a6e (CI=true, empty HOME, 8 cores) ended in SIGNOFF FAIL. stage1_settling and stage1_overrange had no value at typical and fast_hot, where the settling deck, at reltol 3e-4, stopped with timestep too small, and channel_gain_match had none for draw 28, whose first Q read came 20.2 mV from vcm against the bench's 20 mV check. Both benches were changed after it (doc/design_notes.rst, settling runs that stopped; gain apart from coupling), and the rows above name the runs that stand for them. Every other row passed, and the three planted faults were caught. A clean-clone .ci/run of 101a390 then ended in SIGNOFF PASS for both configurations in 2607 s and 309.2 CPU-minutes (user 18396 s, system 153 s).
+The clean-clone run of 3fd3a6e (CI=true, empty HOME, 8 cores) ended in SIGNOFF FAIL. stage1_settling and stage1_overrange had no value at typical and fast_hot, where the settling deck, at reltol 3e-4, stopped with timestep too small, and channel_gain_match had none for draw 28, whose first Q read came 20.2 mV from vcm against the bench's 20 mV check. Both benches were changed after it (doc/design_notes.rst, settling runs that stopped; gain apart from coupling), and the rows above name the runs that stand for them. Every other row passed, and the three planted faults were caught. A clean-clone .ci/run of 101a390 then ended in SIGNOFF PASS for both configurations in 2607 s and 309.2 CPU-minutes (user 18396 s, system 153 s). A clean-clone .ci/run of 1805e1d, which changed only the datasheet, ended in SIGNOFF PASS in 5834 s and 721 CPU-minutes (user 42983 s, system 277 s) on a slower machine (Xeon at 2.00 GHz), where convert alone took 89 CPU-minutes.
 
 doc/datasheet.rst holds the same table, the timing, the model's block figures and the plots. The controller's leakage from the fast standard-cell Liberty is 105.24 nW (sim flow), apart from sleep_current.
 
